@@ -3,11 +3,6 @@
 * ----------------------------------------------------------------------
 * bitreg.sp  bit taken in ph2, shown from the next ph1
 * ----------------------------------------------------------------------
-.param vdd=3.3 vddd=1.2
-.temp 27
-.lib cornerMOShv.lib mos_tt
-.include /work/main/build/netlist/bitreg.spice
-.option gear reltol=1e-4
 .csparam vdd={vdd}
 
 * supplies

@@ -3,11 +3,6 @@
 * ----------------------------------------------------------------------
 * clkgen.sp  non-overlap, early-fall lead and fall spacing
 * ----------------------------------------------------------------------
-.param vdd=3.3 vddd=1.2
-.temp 27
-.lib cornerMOShv.lib mos_tt
-.include /work/main/build/netlist/clkgen.spice
-.option gear reltol=1e-4
 .csparam vdd={vdd}
 
 * supplies

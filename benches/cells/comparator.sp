@@ -3,11 +3,6 @@
 * ----------------------------------------------------------------------
 * comparator.sp  decision time and sign, both orders
 * ----------------------------------------------------------------------
-.param vdd=3.3 vddd=1.2
-.temp 27
-.lib cornerMOShv.lib mos_tt
-.include /work/main/build/netlist/comparator.spice
-.option gear reltol=1e-4
 .csparam vdd={vdd}
 
 * supplies

@@ -3,12 +3,6 @@
 * ----------------------------------------------------------------------
 * dac.sp  plate settling to 0.01 % in ph1 and ph2
 * ----------------------------------------------------------------------
-.param vdd=3.3 vddd=1.2
-.temp 27
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.include /work/main/build/netlist/dac.spice
-.option gear reltol=1e-4
 .csparam vdd={vdd}
 
 * supplies and references through 50 ohm

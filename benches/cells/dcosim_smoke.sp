@@ -3,7 +3,7 @@
 * dcosim_smoke.sp  decimator words through d_cosim
 * ----------------------------------------------------------------------
 
-.param vddd = 1.2
+
 .param vth  = {vddd / 2}
 
 * ----------------------------------------------------------------------

@@ -3,11 +3,6 @@
 * ----------------------------------------------------------------------
 * lshift.sp  delay and levels from vdd to vddd
 * ----------------------------------------------------------------------
-.param vdd=3.3 vddd=1.2
-.temp 27
-.lib cornerMOShv.lib mos_tt
-.include /work/main/build/netlist/lshift.spice
-.option gear reltol=1e-4
 .csparam vdd={vdd}
 .csparam vddd={vddd}
 

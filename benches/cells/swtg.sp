@@ -3,11 +3,6 @@
 * ----------------------------------------------------------------------
 * swtg.sp  switch on-resistance at 0.5, 1.5 and 2.5 V
 * ----------------------------------------------------------------------
-.param vdd=3.3 vddd=1.2
-.temp 27
-.lib cornerMOShv.lib mos_tt
-.include /work/main/build/netlist/swtg.spice
-.option gear reltol=1e-4
 
 * supplies and gate drive
 Vdd  vdd  0 {vdd}

@@ -1,0 +1,91 @@
+* ----------------------------------------------------------------------
+* sensor.spice  bench sensor, supplies, clock and excitation
+* ----------------------------------------------------------------------
+.param dc        = 0.5
+.param gx        = 0.5u
+.param gn        = 0.2u
+.param theta_deg = 0
+
+* dC_X side for 0.5 pF x dc, from 1.5 fF/um^2 and 0.04 fF/um of edge
+.param cdx_ff    = {max(500 * dc, 2.1)}
+.param sdx_um    = {(-0.16 + sqrt(0.0256 + 6 * cdx_ff)) / 3}
+
+* ======================================================================
+* supplies and references
+* ======================================================================
+Vvss   vss       0  0
+Vvdd   vdd_src   0  {vdd}
+Rvdd   vdd_src   vdd   1
+Vvddd  vddd_src  0  {vddd}
+Rvddd  vddd_src  vddd  1
+
+Vvrefp vrefp_src 0  2.5
+Rvrefp vrefp_src vrefp 50
+Vvrefn vrefn_src 0  0.5
+Rvrefn vrefn_src vrefn 50
+Vvcm   vcm_src   0  1.5
+Rvcm   vcm_src   vcm   50
+Vvcms  vcms_src  0  1.5
+Rvcms  vcms_src  vcms  50
+
+* bias current into the pin
+Iibias vdd ibias 10u
+Ribias vdd ibias 10meg
+
+* ======================================================================
+* clock and excitation
+* ======================================================================
+
+* clk rises at t = 0, excitation at fs/4 locked to it
+Vclk   clk_src   0  pulse(0 {vdd} 0 2n 2n 248n 500n)
+Rclk   clk_src   clk   50
+Vexcp  excp_src  0  sin(1.5  1.0 500k 0 0 {theta_deg})
+Rexcp  excp_src  excp  50
+Vexcn  excn_src  0  sin(1.5 -1.0 500k 0 0 {theta_deg})
+Rexcn  excn_src  excn  50
+
+* ======================================================================
+* sensing branch, excp to sns
+* ======================================================================
+
+* C_N, eight units of the cap_off geometry, top plates on the pin
+XCNX0  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX1  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX2  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX3  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX4  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX5  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX6  sns  excp  cap_cmim w=12.86u l=12.86u
+XCNX7  sns  excp  cap_cmim w=12.86u l=12.86u
+
+* dC_X
+* Below 2.1 fF the square would fall under the kit's 1.14 um plate, so the
+* cap stays at that size and at dc = 0 is cut from the pin by 1 Tohm.
+XCDX   dcx  excp  cap_cmim w={sdx_um * 1u} l={sdx_um * 1u}
+RDX    dcx  sns   {dc > 0 ? 1 : 1e12}
+
+RGX    sns  excp  {1 / gx}
+
+* ======================================================================
+* reference branch, excp to ref
+* ======================================================================
+XCNN0  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN1  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN2  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN3  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN4  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN5  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN6  ref  excp  cap_cmim w=12.86u l=12.86u
+XCNN7  ref  excp  cap_cmim w=12.86u l=12.86u
+
+RGN    ref  excp  {1 / gn}
+
+* ======================================================================
+* resistor branch, excp to res
+* ======================================================================
+RRES   res  excp  636.6k
+
+* pad and board estimates
+CPSNS  sns  vss   0.2p
+CPREF  ref  vss   0.2p
+CPRES  res  vss   0.2p

@@ -1,0 +1,81 @@
+* demodulated I of the sensing position against dC
+
+* ----------------------------------------------------------------------
+* tracking.sp  one raw N = 8 word at the sensing position
+* ----------------------------------------------------------------------
+.include $ROOT/benches/sensor.spice
+.include $ROOT/spice/inmux.spice
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/elebpsd.spice
+.include $ROOT/benches/decimator.spice
+.option interp
+
+* position 1, test off, N = 8
+Vsel1 sel1_s 0 0
+Rsel1 sel1_s sel1 50
+Vsel0 sel0_s 0 {vdd}
+Rsel0 sel0_s sel0 50
+Vtest test_s 0 0
+Rtest test_s test 50
+Vns2  nsel2 0 0
+Vns1  nsel1 0 0
+Vns0  nsel0 0 0
+
+* reset released in ph2 of cycle 100, so the first word bit is that of cycle 100
+Vrst  rst_s 0 pwl(0 0 50.40u 0 50.402u {vddd})
+Rrst  rst_s rst_n 50
+
+* dc as a node, for the control section
+Vdc   dc_level 0 {dc}
+
+XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
++ sel1 sel0 test bs bsclk elebpsd
+
+.control
+set num_threads=1
+save vdd vddd dc_level xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
++ i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
+tran 2n 180.2u
+
+* word from the decimator
+let iw = (v(i0) + 2*v(i1) + 4*v(i2) + 8*v(i3) + 16*v(i4) + 32*v(i5) + 64*v(i6)
++      + 128*v(i7) + 256*v(i8) + 512*v(i9) + 1024*v(i10) + 2048*v(i11)
++      - 4096*v(i12)) / v(vddd)
+let vth = v(vddd)[0] / 2
+let t_valid = -1
+meas tran t_valid when v(valid)=vth rise=1
+if t_valid > 0
+  let t_read = t_valid + 100n
+  let i_word = 1e9
+  meas tran i_word find iw at=t_read
+  if abs(i_word) < 4096
+    let i = i_word / 128
+    let i_err = abs(i - 0.714 * v(dc_level)[0]) / 0.714 * 100
+    echo "i_word = $&i_word"
+    echo "i = $&i"
+    echo "i_err_pct_fs = $&i_err"
+  end
+end
+
+* one row a cycle: v2 before the strobe, the bit after it, in units of Q_FS
+let v2q = 1.25 * (v(xdut.v2p) - v(xdut.v2n))
+let v1q = 2.5 * (v(xdut.v1p) - v(xdut.v1n))
+let bitv = v(xdut.bit) / v(vdd)
+let k = 0
+while k < 358
+  let n_v2 = floor((k * 500n + 246n) / 2n + 0.5)
+  let n_bit = floor((k * 500n + 400n) / 2n + 0.5)
+  let t_k = time[n_v2]
+  let b_k = bitv[n_bit]
+  let v2_k = v2q[n_v2]
+  let v1_k = v1q[n_v2]
+  if k = 0
+    echo "$&t_k $&b_k $&v2_k $&v1_k" > samples.txt
+  else
+    echo "$&t_k $&b_k $&v2_k $&v1_k" >> samples.txt
+  end
+  let k = k + 1
+end
+.endc
+.end

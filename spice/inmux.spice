@@ -1,0 +1,118 @@
+* ----------------------------------------------------------------------
+* inmux.spice  branch select and sense-node sampling
+* ----------------------------------------------------------------------
+.subckt inmux sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
++ vcms vcm vdd vss
+
+* ======================================================================
+* position decode
+* ======================================================================
+
+* input inverters
+XMNS0  sel0b sel0  vss vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPS0  sel0b sel0  vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMNS1  sel1b sel1  vss vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPS1  sel1b sel1  vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMNT0  testb test  vss vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPT0  testb test  vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMNT1  testi testb vss vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPT1  testi testb vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+
+* sensing, sel = 1
+XMNA1  pos1b sel0  na1   vss sg13_hv_nmos w=2u   l=0.6u ng=1
+XMNB1  na1   sel1b vss   vss sg13_hv_nmos w=2u   l=0.6u ng=1
+XMPA1  pos1b sel0  vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMPB1  pos1b sel1b vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMNI1  pos1  pos1b vss   vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPI1  pos1  pos1b vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+
+* reference, sel = 2
+XMNA2  pos2b sel0b na2   vss sg13_hv_nmos w=2u   l=0.6u ng=1
+XMNB2  na2   sel1  vss   vss sg13_hv_nmos w=2u   l=0.6u ng=1
+XMPA2  pos2b sel0b vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMPB2  pos2b sel1  vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMNI2  pos2  pos2b vss   vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPI2  pos2  pos2b vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+
+* resistor, sel = 3
+XMNA3  pos3b sel0  na3   vss sg13_hv_nmos w=2u   l=0.6u ng=1
+XMNB3  na3   sel1  vss   vss sg13_hv_nmos w=2u   l=0.6u ng=1
+XMPA3  pos3b sel0  vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMPB3  pos3b sel1  vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+XMNI3  pos3  pos3b vss   vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPI3  pos3  pos3b vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+
+* carrier cancellation in positions 1 and 2, dummy in 0 and 3
+XMNO1  offb  pos1  vss   vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMNO2  offb  pos2  vss   vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPO1  offb  pos1  po    vdd sg13_hv_pmos w=5u   l=0.5u ng=1
+XMPO2  po    pos2  vdd   vdd sg13_hv_pmos w=5u   l=0.5u ng=1
+XMNOI  off   offb  vss   vss sg13_hv_nmos w=1u   l=0.6u ng=1
+XMPOI  off   offb  vdd   vdd sg13_hv_pmos w=2.5u l=0.5u ng=1
+
+* ======================================================================
+* sense pins
+* ======================================================================
+
+* selected pin to xin
+XMNP1  sns   pos1  xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4  ; twice swtg, 300 ohm at tt
+XMPP1  sns   pos1b xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+XMNP2  ref   pos2  xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4
+XMPP2  ref   pos2b xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+XMNP3  res   pos3  xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4
+XMPP3  res   pos3b xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+
+* unselected pins to vcms
+XMNQ1  sns   pos1b vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPQ1  sns   pos1  vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNQ2  ref   pos2b vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPQ2  ref   pos2  vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNQ3  res   pos3b vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPQ3  res   pos3  vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+
+* ======================================================================
+* switched capacitors on xin
+* ======================================================================
+
+* C_off, top on xoff, bottom on excn
+XCOFF  xoff  excn  cap_off
+XMNF1  xoff  off   xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4  ; as the pin switch, so the carrier cancels in phase
+XMPF1  xoff  offb  xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+XMNF2  xoff  offb  vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPF2  xoff  off   vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+
+* C_eq, top on xeq, bottom on vcm
+* The bottom plate is kept on the quiet vcm, because ripple of vcms would
+* reach the summing node through 4.25 pF in positions 0 and 3.
+XCEQ   xeq   vcm   cap_eq
+XMNE1  xeq   offb  xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4  ; as XMNF1, so C_xin does not step with position
+XMPE1  xeq   off   xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+XMNE2  xeq   off   vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPE2  xeq   offb  vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+
+* C_test, top on xtst, bottom on excp
+XCTST  xtst  excp  cap_test
+XMNC1  xtst  testi xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPC1  xtst  testb xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNC2  xtst  testb vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPC2  xtst  testi vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+
+* ======================================================================
+* xin sampling
+* ======================================================================
+
+* reset to vcms in ph1
+XSR1   xin   vcms  ph1  ph1b vdd vss swtg
+XSR2   xin   vcms  ph1  ph1b vdd vss swtg
+
+* transfer to the summing node in ph2, 5 in parallel for 150 ohm at ss_cold
+XST1   xin   sum   ph2  ph2b vdd vss swtg
+XST2   xin   sum   ph2  ph2b vdd vss swtg
+XST3   xin   sum   ph2  ph2b vdd vss swtg
+XST4   xin   sum   ph2  ph2b vdd vss swtg
+XST5   xin   sum   ph2  ph2b vdd vss swtg
+
+* wire load estimates
+CWX    xin   vss   50f
+CWS    sum   vss   30f
+.ends
