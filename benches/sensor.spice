@@ -7,7 +7,7 @@
 .param theta_deg = 0
 
 * dC_X side for 0.5 pF x dc, from 1.5 fF/um^2 and 0.04 fF/um of edge
-.param cdx_ff    = {max(500 * dc, 2.1)}
+.param cdx_ff    = {max(500 * dc, 2.2)}
 .param sdx_um    = {(-0.16 + sqrt(0.0256 + 6 * cdx_ff)) / 3}
 
 * ======================================================================
@@ -59,7 +59,7 @@ XCNX6  sns  excp  cap_cmim w=12.86u l=12.86u
 XCNX7  sns  excp  cap_cmim w=12.86u l=12.86u
 
 * dC_X
-* Below 2.1 fF the square would fall under the kit's 1.14 um plate, so the
+* Below 2.2 fF the square would fall under the 1.14 um minimum plate, so the
 * cap stays at that size and at dc = 0 is cut from the pin by 1 Tohm.
 XCDX   dcx  excp  cap_cmim w={sdx_um * 1u} l={sdx_um * 1u}
 RDX    dcx  sns   {dc > 0 ? 1 : 1e12}
