@@ -26,11 +26,11 @@ Vtest  test  0  {vdd * ptest}
 Ribl   ibias vss 10k
 
 * integrator virtual ground stand-in, AC drive for C_xin
-Vsum   sum_src 0  dc 1.5 ac 1
+Vsum   sum_src 0  1.5 ac 1
 Rsum   sum_src sum  10
 
 * test current into xin for R_on
-Ixin   0  xin  dc 0
+Ixin   0  xin  0
 
 * ======================================================================
 * device under test
@@ -72,16 +72,16 @@ foreach pos 0 1 2 3
 
   * phase state of the operating point
   op
-  let state[0] = v(ph2) > 0.9 * v(vdd) & v(ph1) < 0.1 * v(vdd)
+  let state[0] = v(ph2) gt 0.9 * v(vdd) & v(ph1) lt 0.1 * v(vdd)
 
   * R_on from xin to sum, phi2 state
   if $pos = 0
     let state[1] = v(xin) - v(sum)
-    alter ixin dc = 100u
+    alter ixin = 100u
     op
     let ron = (v(xin) - v(sum) - state[1]) / 100u
-    alter ixin dc = 0
-    if state[0] & ron > 1 & ron < 1e4
+    alter ixin = 0
+    if state[0] & ron gt 1 & ron lt 1e4
       echo "ron_xin_ohm = $&ron"
     else
       echo "inmux: R_on measurement invalid"
@@ -100,7 +100,7 @@ foreach pos 0 1 2 3
   meas tran q6 integ i(vsum) from=3.25u to=3.5u
   meas tran q7 integ i(vsum) from=3.75u to=4.0u
   let qsum = abs(q4) + abs(q5) + abs(q6) + abs(q7)
-  if state[0] & qsum > 0
+  if state[0] & qsum gt 0
     let okpos[$pos] = 1
     let zre[$pos] = (q4 - q6) / 2
     let zim[$pos] = (q7 - q5) / 2
@@ -124,7 +124,7 @@ end
 
 * sense-node capacitance
 let cxinpf = cxin * 1e12
-if okpos[0] & okpos[1] & okpos[2] & okpos[3] & vecmin(cxinpf) > 1 & vecmax(cxinpf) < 10
+if okpos[0] & okpos[1] & okpos[2] & okpos[3] & vecmin(cxinpf) gt 1 & vecmax(cxinpf) lt 10
   let c0 = cxinpf[0]
   let c1 = cxinpf[1]
   let c2 = cxinpf[2]
@@ -145,7 +145,7 @@ let aim = zim[1] - zim[2]
 let bre = zre[3]
 let bim = zim[3]
 let bmag = bre * bre + bim * bim
-if okpos[1] & okpos[2] & okpos[3] & bmag > 0
+if okpos[1] & okpos[2] & okpos[3] & bmag gt 0
   let ratiore = (are * bre + aim * bim) / bmag
   let ratioim = (aim * bre - are * bim) / bmag
   echo "ratio_re = $&ratiore"
