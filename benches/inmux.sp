@@ -94,11 +94,11 @@ foreach pos 0 1 2 3
 
   * charge into sum in each phi2 window of cycles 4 to 7
   save vsum#branch
-  tran 0.5n 4u
-  meas tran q4 integ i(vsum) from=2.25u to=2.5u
-  meas tran q5 integ i(vsum) from=2.75u to=3.0u
-  meas tran q6 integ i(vsum) from=3.25u to=3.5u
-  meas tran q7 integ i(vsum) from=3.75u to=4.0u
+  tran 1n 4u
+  meas tran q4 integ i(vsum) from=2.25u to=2.5u > /dev/null
+  meas tran q5 integ i(vsum) from=2.75u to=3.0u > /dev/null
+  meas tran q6 integ i(vsum) from=3.25u to=3.5u > /dev/null
+  meas tran q7 integ i(vsum) from=3.75u to=4.0u > /dev/null
   let qsum = abs(q4) + abs(q5) + abs(q6) + abs(q7)
   if state[0] & qsum gt 0
     let okpos[$pos] = 1
@@ -135,6 +135,8 @@ if okpos[0] & okpos[1] & okpos[2] & okpos[3] & vecmin(cxinpf) gt 1 & vecmax(cxin
   echo "c_xin_pos2_pf = $&c2"
   echo "c_xin_pos3_pf = $&c3"
   echo "c_xin_spread_pf = $&cspread"
+  let c31 = c3 - c1
+  echo "c_xin_pos3_less_pos1_pf = $&c31"
 else
   echo "inmux: C_xin measurement invalid"
 end

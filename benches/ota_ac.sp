@@ -34,12 +34,12 @@ Xota  inp vcm outp outn vcm cmo cmo nbias pbias ncas pcas ph1 ph1b ph2 ph2b vdd 
 * A 1 GH inductor closes outn to inp at DC only, so the outputs sit at vcm
 * while the loop is open above a few hertz. The switched-capacitor CMFB has
 * no DC path in a held phase, so its charge balance (cmo - nbias equal to the
-* output common mode less vcm) is imposed through 1 Gohm.
+* output common mode less vcm) is imposed through 10 Mohm.
 Lfb   outn   inp 1g
 Cin   vin    inp 1
 Vin   vin    0 dc 0 ac 1
 Bcmfb cm_dc  0 v = v(nbias) + 0.5 * (v(outp) + v(outn)) - v(vcm)
-Rcmfb cm_dc  cmo 1g
+Rcmfb cm_dc  cmo 10meg
 
 * integrator 1 load in phi2
 * C_I1 in series with the summing node (C_fb, C_dac and the sensor branch)
@@ -49,11 +49,11 @@ Xsw2  sum    xin    ph2 ph2b vdd vss swtg
 Xsw3  sum    xin    ph2 ph2b vdd vss swtg
 Xsw4  sum    xin    ph2 ph2b vdd vss swtg
 Xceq  xin    vcm    cap_eq
-Rsum  sum    vcm    1g
+Rsum  sum    vcm    10meg
 Xswf  sum    sum_fb ph2 ph2b vdd vss swtg
 Xswd  sum    sum_dac ph2 ph2b vdd vss swtg
 * C_s2 of integrator 2 on both outputs
-Xci2  outp   s2p_bot outn s2n_bot i2p i2p i2n i2n vss caps_int2
+Xci2  outp   s2p_bot outn s2n_bot vss vss vss vss vss caps_int2
 Vs2p  s2p_bot vcm 0
 Vs2n  s2n_bot vcm 0
 

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------
 * int1.spice  delaying integrator with DAC and resonator feedback
 * ----------------------------------------------------------------------
-.subckt int1 sum v1p v1n v2p v2n q qb vrefp vrefn vcm nbias pbias
+.subckt int1 sum v1p v1n v2p v2n q qb vrefp vrefn vcm nbias pbias ncas pcas
 + ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss
 
 * amplifier, inverting input on vcm
-XOTA sum vcm v1p v1n vcm cm1 cm1 nbias pbias ph1 ph1b ph2 ph2b vdd vss ota
+XOTA sum vcm v1p v1n vcm cm1 cm1 nbias pbias ncas pcas ph1 ph1b ph2 ph2b vdd vss ota
 
 * C_I1 from v1n to sum, C_fb plates a and b, C_dac plates a and b
 XCAP sum v1n fba fbb daca dacb vss caps_int1

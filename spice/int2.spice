@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------
 * int2.spice  non-delaying fully differential integrator
 * ----------------------------------------------------------------------
-.subckt int2 v1p v1n v2p v2n vcm nbias pbias
+.subckt int2 v1p v1n v2p v2n vcm nbias pbias ncas pcas
 + ph1 ph1b ph2 ph2b ph2e ph2eb vdd vss
 
 * amplifier
-XOTA ip in v2p v2n vcm cm2 cm2 nbias pbias ph1 ph1b ph2 ph2b vdd vss ota
+XOTA ip in v2p v2n vcm cm2 cm2 nbias pbias ncas pcas ph1 ph1b ph2 ph2b vdd vss ota
 
 * C_s2 per side, C_I2 from v2n to ip and from v2p to in
 XCAP s2pa s2pb s2na s2nb ip v2n in v2p vss caps_int2
