@@ -28,3 +28,16 @@ build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 
 clean:
 	rm -rf build
+
+# decimator reset bench; the log must end in a clean count
+.PHONY: logic
+logic: build/logic/tb_reset.vvp
+	vvp -n $< > build/logic/tb_reset.log; status=$$?; cat build/logic/tb_reset.log; \
+	  test $$status -eq 0 && \
+	  grep -qx 'reset_unknowns = 0' build/logic/tb_reset.log && \
+	  grep -qx 'failures = 0' build/logic/tb_reset.log && \
+	  grep -Eqx 'words_checked = [1-9][0-9]*' build/logic/tb_reset.log
+
+build/logic/tb_reset.vvp: tests/logic/tb_reset.sv rtl/iq_decimator.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^

@@ -2,6 +2,8 @@
 # figures.py  bench figures from a saved sample file
 # ----------------------------------------------------------------------
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,21 +11,74 @@ import numpy as np
 
 from meas import words
 
-FULL_SCALE = 0.714
-TEST_STEP = 0.179
-STARTUP = 100
-LENGTH = 256
+# ======================================================================
+# Bench sensor and design scale
+# ======================================================================
+SPAN         = 0.70                  # i over dC full scale
+OMEGA        = 2.0 * math.pi * 500e3
+C_NOMINAL    = 2.0e-12
+DC_FULL      = 0.5e-12
+C_OFFSET     = C_NOMINAL + DC_FULL / 2.0
+C_TEST       = 0.125e-12
+G_SENSE      = 0.5e-6
+G_REFERENCE  = 0.2e-6
+RESISTOR     = 636.6e3
+FUNCTION_DC  = 0.75
 
+TEST_STEP    = SPAN * C_TEST / DC_FULL
+STARTUP      = 100
+LENGTH       = 256
+
+
+# ======================================================================
+# Expected words
+# ======================================================================
+
+def design_i(dc):
+    # i = 0.70 (dc - 0.5)
+    return SPAN * (dc - 0.5)
+
+
+def branch_word(capacitance, conductance, sign=1):
+    """(i, q) of a branch net of C_off, capacitance in I and conductance in Q."""
+    # i = 0.70 C / dC_FS,  q = 0.70 s G / (w dC_FS)
+    return (SPAN * capacitance / DC_FULL,
+            sign * SPAN * conductance / (OMEGA * DC_FULL))
+
+
+def function_words(dc=FUNCTION_DC, sign=1):
+    """(i, q) of the function bench words: positions 3, 2, 1, 2 with C_test, 0."""
+    sensing = C_NOMINAL + dc * DC_FULL - C_OFFSET
+    reference = C_NOMINAL - C_OFFSET
+    return [
+        branch_word(0.0, 1.0 / RESISTOR, sign),
+        branch_word(reference, G_REFERENCE, sign),
+        branch_word(sensing, G_SENSE, sign),
+        branch_word(reference + C_TEST, G_REFERENCE, sign),
+        (0.0, 0.0),
+    ]
+
+
+def function_ratio(dc=FUNCTION_DC, sign=1):
+    """(u1 - u2)/u3 of the function bench sensor, u = q + j i."""
+    # (u1 - u2)/u3 = R (G_X - G_N) + j s w R dC
+    return complex(RESISTOR * (G_SENSE - G_REFERENCE),
+                   sign * OMEGA * RESISTOR * dc * DC_FULL)
+
+
+# ======================================================================
+# Figures
+# ======================================================================
 
 def tracking(samples, dc, start=STARTUP, length=LENGTH):
-    """One raw word against 0.714 dc."""
+    """One raw word against the design i at dc."""
     word_i, word_q = words.raw_words(samples.bits, start, length)
     i = words.normalized(word_i, length)
     q = words.normalized(word_q, length)
     return {
         "i": i,
         "q": q,
-        "i_err_pct_fs": abs(i - FULL_SCALE * dc) / FULL_SCALE * 100.0,
+        "i_err_pct_fs": abs(i - design_i(dc)) / SPAN * 100.0,
     }
 
 
@@ -33,20 +88,24 @@ def testmode(samples, start=STARTUP, length=LENGTH):
     second, _ = words.corrected_words(samples.bits, samples.v2, start + length, length)
     step = words.normalized(second - first, length)
     return {
+        "i_test_off": words.normalized(first, length),
+        "i_test_on": words.normalized(second, length),
         "step": step,
         "step_err_pct": abs(step - TEST_STEP) / TEST_STEP * 100.0,
     }
 
 
-def function(samples, expected, ratio=None, ratio_words=(2, 1, 0), start=STARTUP, length=LENGTH):
+def function(samples, expected, ratio, ratio_words=(2, 1, 0), start=STARTUP, length=LENGTH):
     """Raw words of consecutive positions against their expected (i, q).
 
-    ratio is the expected (u1 - u2)/u3 as a complex number, formed from the
-    state-corrected words listed in ratio_words (u1, u2, u3) with u = q + j i.
-    Full scale of the ratio is 1, because R w dC_FS = 1.
+    The ratio (u1 - u2)/u3 is formed from the state-corrected words listed
+    in ratio_words, with u = q + j i. Its full scale is 1, as R w dC_FS = 1.
     """
     if not expected:
-        raise ValueError("no expected values")
+        raise ValueError("no expected words")
+    if max(ratio_words) >= len(expected) or min(ratio_words) < 0:
+        raise ValueError(f"ratio words {list(ratio_words)} are not all among the {len(expected)} words")
+
     errors = []
     corrected = []
     for index, (expect_i, expect_q) in enumerate(expected):
@@ -54,23 +113,44 @@ def function(samples, expected, ratio=None, ratio_words=(2, 1, 0), start=STARTUP
         word_i, word_q = words.raw_words(samples.bits, first, length)
         errors.append(abs(words.normalized(word_i, length) - expect_i))
         errors.append(abs(words.normalized(word_q, length) - expect_q))
-        if ratio is not None:
-            fixed_i, fixed_q = words.corrected_words(samples.bits, samples.v2, first, length)
-            corrected.append(complex(fixed_q, fixed_i))
+        fixed_i, fixed_q = words.corrected_words(samples.bits, samples.v2, first, length)
+        corrected.append(complex(fixed_q, fixed_i))
+
+    u1, u2, u3 = (corrected[index] for index in ratio_words)
+    if u3 == 0:
+        raise ValueError(f"word {ratio_words[2]} (u3) is zero")
+    measured = (u1 - u2) / u3
 
     last = start + len(expected) * length
-    result = {
-        "err_max_pct_fs": max(errors) / FULL_SCALE * 100.0,
-        "v1_peak": float(np.abs(samples.v1_estimate()[start:last]).max()),
+    return {
+        "err_max_pct_fs": max(errors) / SPAN * 100.0,
+        "v1_peak": float(np.nanmax(np.abs(samples.v1_estimate()[start:last]))),
+        "ratio_re": measured.real,
+        "ratio_im": measured.imag,
+        "ratio_err_pct_fs": max(abs(measured.real - ratio.real),
+                                abs(measured.imag - ratio.imag)) * 100.0,
     }
-    if ratio is not None:
-        u1, u2, u3 = (corrected[index] for index in ratio_words)
-        measured = (u1 - u2) / u3
-        result["ratio_re"] = measured.real
-        result["ratio_im"] = measured.imag
-        result["ratio_err_pct_fs"] = max(abs(measured.real - ratio.real),
-                                         abs(measured.imag - ratio.imag)) * 100.0
-    return result
+
+
+# ======================================================================
+# Command line
+# ======================================================================
+
+def _finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def _sign(text):
+    value = _finite(text)
+    if value not in (1.0, -1.0):
+        raise argparse.ArgumentTypeError(f"'{text}' is neither +1 nor -1")
+    return int(value)
 
 
 def _pairs(text):
@@ -78,38 +158,58 @@ def _pairs(text):
 
 
 def _pair(text):
-    try:
-        first, second = (float(value) for value in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not two numbers as A,B") from None
-    return first, second
+    parts = text.split(",")
+    if len(parts) != 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two numbers as A,B")
+    return tuple(_finite(part) for part in parts)
 
 
 def _expected_table(path):
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split("#")[0].split()
-        if fields:
-            if len(fields) != 2:
-                raise ValueError(f"{path}: '{line}' is not 'i q'")
-            rows.append((float(fields[0]), float(fields[1])))
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}: '{line}' is not 'i q'")
+        try:
+            rows.append((_finite(fields[0]), _finite(fields[1])))
+        except argparse.ArgumentTypeError as error:
+            raise ValueError(f"{path}: {error}") from None
     return rows
+
+
+def _environment_dc():
+    # signoff passes an at= parameter as SIGNOFF_<NAME> to a post script
+    for name in ("SIGNOFF_DC", "SIGNOFF_dc"):
+        if os.environ.get(name):
+            try:
+                return _finite(os.environ[name])
+            except argparse.ArgumentTypeError as error:
+                raise ValueError(f"${name}: {error}") from None
+    return None
 
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m meas.figures")
     parser.add_argument("figure", choices=("function", "tracking", "testmode"))
-    parser.add_argument("rundir", type=Path)
+    parser.add_argument("rundir", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--file", default="samples.txt", help="sample file in RUNDIR")
     parser.add_argument("--start", type=int, default=STARTUP, help="cycle of the first word")
     parser.add_argument("--nsel", type=int, default=0, help="word length code, N = 8 + nsel")
-    parser.add_argument("--swing", type=float, help="bit column swing, default its largest value")
-    parser.add_argument("--dc", type=float, help="tracking: fraction of dC full scale")
+    parser.add_argument("--swing", type=_finite, help="bit column swing, default its largest value")
+    parser.add_argument("--dc", type=_finite,
+                        help="fraction of dC full scale; tracking needs it (or $SIGNOFF_DC), "
+                             f"function defaults to {FUNCTION_DC}")
+    parser.add_argument("--sign", type=_sign, default=1,
+                        help="function: sign of q against i, +1 or -1")
     parser.add_argument("--expect", type=_pairs, metavar="'I,Q I,Q ...'",
-                        help="function: expected i,q of each word in order, as one argument")
-    parser.add_argument("--table", type=Path, help="function: file of expected 'i q' per word")
+                        help="function: expected i,q of each word in order, in place of the design")
+    parser.add_argument("--table", type=Path,
+                        help="function: file of expected 'i q' per word, in place of the design")
     parser.add_argument("--ratio", type=_pair, metavar="RE,IM",
-                        help="function: expected (u1 - u2)/u3")
+                        help="function: expected (u1 - u2)/u3 in place of the design")
     parser.add_argument("--ratio-words", type=int, nargs=3, default=[2, 1, 0], metavar="W",
                         help="function: words of u1, u2 and u3")
     return parser
@@ -118,27 +218,39 @@ def _parser():
 def main(argv=None):
     parser = _parser()
     args = parser.parse_args(argv)
+    if args.rundir is None:
+        parser.error("no RUNDIR and no $SIGNOFF_DIR")
+    if args.nsel < 0:
+        parser.error("nsel is 0 to 7")
     length = words.word_length(args.nsel)
+
     try:
+        dc = args.dc if args.dc is not None else _environment_dc()
         if args.figure == "tracking":
-            if args.dc is None:
-                parser.error("tracking needs --dc")
+            if dc is None:
+                parser.error("tracking needs --dc or $SIGNOFF_DC")
             count = args.start + length
         elif args.figure == "testmode":
             count = args.start + 2 * length + 2
         else:
-            if (args.expect is None) == (args.table is None):
-                parser.error("function needs one of --expect and --table")
-            expected = args.expect or _expected_table(args.table)
+            if args.expect is not None and args.table is not None:
+                parser.error("function takes --expect or --table, not both")
+            dc = FUNCTION_DC if dc is None else dc
+            if args.expect is not None:
+                expected = args.expect
+            elif args.table is not None:
+                expected = _expected_table(args.table)
+            else:
+                expected = function_words(dc, args.sign)
+            ratio = function_ratio(dc, args.sign) if args.ratio is None else complex(*args.ratio)
             count = args.start + len(expected) * length + 2
 
         samples = words.load_samples(args.rundir / args.file, min_cycles=count, swing=args.swing)
         if args.figure == "tracking":
-            result = tracking(samples, args.dc, args.start, length)
+            result = tracking(samples, dc, args.start, length)
         elif args.figure == "testmode":
             result = testmode(samples, args.start, length)
         else:
-            ratio = None if args.ratio is None else complex(*args.ratio)
             result = function(samples, expected, ratio, tuple(args.ratio_words), args.start, length)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -82,10 +82,12 @@ class Samples:
         return len(self.bits)
 
     def v1_estimate(self):
-        """v1 from its column, or from v2[n] - v2[n-1] where it was not saved."""
+        """v1 from its column, or v1[n] = v2[n] - v2[n-1] where it was not saved."""
         if self.v1 is not None:
             return self.v1
-        return np.diff(self.v2)
+
+        # cycle 0 has no v2 before it, so its v1 is NaN
+        return np.concatenate(([np.nan], np.diff(self.v2)))
 
 
 def _numbers(path):

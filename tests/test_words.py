@@ -55,6 +55,21 @@ def test_word_identity_on_random_starts(seed):
     assert fixed[1] == pytest.approx(demodulated(x, start, length, True), abs=1e-12)
 
 
+def test_word_takes_the_input_one_cycle_later():
+    rng = np.random.default_rng(11)
+    x = 0.6 * rng.uniform(-1.0, 1.0, 400)
+    y, _, v2 = loop.run(x)
+    bits = (y > 0).astype(int)
+    fixed_i, fixed_q = words.corrected_words(bits, v2, 40, 256)
+
+    # against x[m] instead of x[m+1], or with the carrier one cycle late
+    c_i = words.carrier(256)
+    assert abs(fixed_i + float(c_i @ x[40:296])) > 1.0
+    assert abs(fixed_i - demodulated(x, 41, 256)) > 1.0
+    assert fixed_i == pytest.approx(demodulated(x, 40, 256), abs=1e-12)
+    assert fixed_q == pytest.approx(demodulated(x, 40, 256, True), abs=1e-12)
+
+
 def test_fs4_tone_convention():
     amplitude, phase, length = 0.5, 0.3, 256
     n = np.arange(length + 40)
@@ -101,7 +116,8 @@ def test_load_plain_columns(tmp_path):
     assert np.array_equal(samples.bits, bits)
     assert np.allclose(samples.v2, v2)
     assert samples.v1 is None
-    assert np.allclose(samples.v1_estimate(), np.diff(v2))
+    assert np.isnan(samples.v1_estimate()[0])
+    assert np.allclose(samples.v1_estimate()[1:], np.diff(v2))
 
 
 def test_load_wrdata_pairs_with_voltage_bits(tmp_path):

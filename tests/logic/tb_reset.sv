@@ -41,6 +41,7 @@ module tb_reset;
     integer expect_valid = 0;
     integer expect_exsync = 0;
     integer words_seen = 0;
+    integer words_checked = 0;
 
     integer reset_unknowns = 0;
     integer failures = 0;
@@ -135,6 +136,7 @@ module tb_reset;
             end
             if (valid === 1'b1) begin
                 words_seen++;
+                words_checked++;
                 if (i_out !== expect_i[12:0] || q_out !== expect_q[12:0]) begin
                     $display("word %0d: i %0d q %0d, expected %0d %0d", words_seen,
                              i_out, q_out, expect_i, expect_q);
@@ -144,8 +146,8 @@ module tb_reset;
         end
     end
 
-    // reset with the clock running and bit unknown
-    task automatic reset_and_release(input logic [2:0] code);
+    // reset with the clock running and bit unknown, held over some clock edges or none
+    task automatic reset_and_release(input logic [2:0] code, input integer edges);
         @(posedge clk);
         #(PERIOD * 0.3);
         running = 0;
@@ -154,13 +156,17 @@ module tb_reset;
         nsel = code;
         #1;
         check_cleared("at reset assertion");
-        repeat (3) begin
+        repeat (edges) begin
             @(negedge clk);
             #1;
             check_cleared("during reset");
         end
-        @(posedge clk);
-        #(PERIOD * 0.25);
+        if (edges > 0) begin
+            @(posedge clk);
+            #(PERIOD * 0.25);
+        end else begin
+            #(PERIOD * 0.1);
+        end
         rst_n = 1'b1;
         cycle = 0;
         word_start = 0;
@@ -178,12 +184,19 @@ module tb_reset;
         end
     endtask
 
+    // a stalled bench ends as a failure rather than running on
+    initial begin
+        #(PERIOD * 200000.0);
+        $display("failures = timeout");
+        $fatal(1, "decimator check did not finish");
+    end
+
     initial begin
         #(PERIOD * 3.1);
 
         // every nsel code, extremes of both signs and random bits
         for (int code = 0; code < 8; code++) begin
-            reset_and_release(code[2:0]);
+            reset_and_release(code[2:0], 3);
             words_seen = 0;
             run_words(4, length_of(code[2:0]));
             @(negedge clk);
@@ -195,7 +208,7 @@ module tb_reset;
         end
 
         // nsel changed inside words takes effect at the next word
-        reset_and_release(3'd1);
+        reset_and_release(3'd1, 3);
         words_seen = 0;
         pattern = 0;
         repeat (300) @(posedge clk);
@@ -210,9 +223,22 @@ module tb_reset;
             failures++;
         end
 
+        // a reset pulse between two clock edges, in the middle of a word
+        repeat (77) @(posedge clk);
+        reset_and_release(3'd0, 0);
+        words_seen = 0;
+        run_words(2, 256);
+        @(negedge clk);
+        #2;
+        if (words_seen != 2) begin
+            $display("short reset: %0d words, expected 2", words_seen);
+            failures++;
+        end
+
+        $display("words_checked = %0d", words_checked);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures);
-        if (reset_unknowns != 0 || failures != 0)
+        if (words_checked == 0 || reset_unknowns != 0 || failures != 0)
             $fatal(1, "decimator check failed");
         $finish;
     end
