@@ -1,7 +1,6 @@
 * ----------------------------------------------------------------------
 * sensor.spice  bench sensor, supplies, clock and excitation
 * ----------------------------------------------------------------------
-.param dc        = 0.5
 .param gx        = 0.5u
 .param gn        = 0.2u
 .param theta_deg = 0
@@ -13,19 +12,22 @@
 * ======================================================================
 * supplies and references
 * ======================================================================
+* Supply and references ramp together from zero over 10 us, so that every
+* bench starts as the startup bench does and no junction is forward biased
+* while vdd is low.
 Vvss   vss       0  0
-Vvdd   vdd_src   0  {vdd}
+Vvdd   vdd_src   0  pwl(0 0 10u {vdd})
 Rvdd   vdd_src   vdd   1
-Vvddd  vddd_src  0  {vddd}
+Vvddd  vddd_src  0  pwl(0 0 10u {vddd})
 Rvddd  vddd_src  vddd  1
 
-Vvrefp vrefp_src 0  2.5
+Vvrefp vrefp_src 0  pwl(0 0 10u 2.5)
 Rvrefp vrefp_src vrefp 50
-Vvrefn vrefn_src 0  0.5
+Vvrefn vrefn_src 0  pwl(0 0 10u 0.5)
 Rvrefn vrefn_src vrefn 50
-Vvcm   vcm_src   0  1.5
+Vvcm   vcm_src   0  pwl(0 0 10u 1.5)
 Rvcm   vcm_src   vcm   50
-Vvcms  vcms_src  0  1.5
+Vvcms  vcms_src  0  pwl(0 0 10u 1.5)
 Rvcms  vcms_src  vcms  50
 
 * bias current into the pin

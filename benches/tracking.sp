@@ -51,7 +51,7 @@ if t_valid > 0
   meas tran i_word find iw at=t_read
   if abs(i_word) < 4096
     let i = i_word / 128
-    let i_err = abs(i - 0.714 * v(dc_level)[0]) / 0.714 * 100
+    let i_err = abs(i - 0.70 * (v(dc_level)[0] - 0.5)) / 0.70 * 100
     echo "i_word = $&i_word"
     echo "i = $&i"
     echo "i_err_pct_fs = $&i_err"

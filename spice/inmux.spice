@@ -81,14 +81,18 @@ XMPF1  xoff  offb  xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
 XMNF2  xoff  offb  vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
 XMPF2  xoff  off   vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 
-* C_eq, top on xeq, bottom on vcm
-* The bottom plate is kept on the quiet vcm, because ripple of vcms would
-* reach the summing node through 4.25 pF in positions 0 and 3.
-XCEQ   xeq   vcm   cap_eq
+* C_eq and the position 2 dummy, bottoms on vcm
+* Both return to vcm, as the xin reset does, so the ripple that the
+* unselected branches leave on vcms reaches no capacitor switched onto xin.
+XCEQ   xeq   xhalf vcm   cap_eq
 XMNE1  xeq   offb  xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4  ; as XMNF1, so C_xin does not step with position
 XMPE1  xeq   off   xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
-XMNE2  xeq   off   vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
-XMPE2  xeq   offb  vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNE2  xeq   off   vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPE2  xeq   offb  vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNH1  xhalf pos2  xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPH1  xhalf pos2b xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNH2  xhalf pos2b vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPH2  xhalf pos2  vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 
 * C_test, top on xtst, bottom on excp
 XCTST  xtst  excp  cap_test
@@ -101,9 +105,9 @@ XMPC2  xtst  testi vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 * xin sampling
 * ======================================================================
 
-* reset to vcms in ph1
-XSR1   xin   vcms  ph1  ph1b vdd vss swtg
-XSR2   xin   vcms  ph1  ph1b vdd vss swtg
+* reset to vcm in ph1
+XSR1   xin   vcm   ph1  ph1b vdd vss swtg
+XSR2   xin   vcm   ph1  ph1b vdd vss swtg
 
 * transfer to the summing node in ph2, 5 in parallel for 150 ohm at ss_cold
 XST1   xin   sum   ph2  ph2b vdd vss swtg

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-cap_eq.sch  sense-node dummy capacitor
+cap_eq.sch  sense-node dummy capacitors
 ------------------------------------------------------------} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=top}
-C {iopin.sym} -400 -270 0 0 {name=p1 lab=bot}
-T {C_eq 4.25 pF, 17 units} 0 -120 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -270 0 0 {name=p1 lab=half}
+C {iopin.sym} -400 -240 0 0 {name=p2 lab=bot}
+T {C_eq 4.5 pF, 18 units, positions 0 and 3} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l0a lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l0b lab=bot}
@@ -61,4 +62,12 @@ C {lab_pin.sym} 900 30 0 0 {name=l15b lab=bot}
 C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C16 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 0 {name=l16a lab=top}
 C {lab_pin.sym} 960 30 0 0 {name=l16b lab=bot}
-T {C_N + C_off + dC full scale / 2, so C_xin is equal in every position} 0 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=C17 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l17a lab=top}
+C {lab_pin.sym} 1020 30 0 0 {name=l17b lab=bot}
+T {0.25 pF, position 2} 1080 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C18 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -30 0 0 {name=l18a lab=half}
+C {lab_pin.sym} 1080 30 0 0 {name=l18b lab=bot}
+T {C_N + C_off + dC full scale / 2, the mid-scale C_xin of position 1} 0 120 0 0 0.2 0.2 {}
+T {dC full scale / 2 lifts position 2 to mid-scale} 0 150 0 0 0.2 0.2 {}

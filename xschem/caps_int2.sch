@@ -16,58 +16,58 @@ C {iopin.sym} -400 -150 0 0 {name=p5 lab=i2p_bot}
 C {iopin.sym} -400 -120 0 0 {name=p6 lab=i2n_top}
 C {iopin.sym} -400 -90 0 0 {name=p7 lab=i2n_bot}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=vss}
-T {C_s2p 1.07 pF, 4 units} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+T {C_s2p 1.09 pF, 4 units} 0 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l0a lab=s2p_top}
 C {lab_pin.sym} 0 30 0 0 {name=l0b lab=s2p_bot}
-C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=C1 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=C1 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -30 0 0 {name=l1a lab=s2p_top}
 C {lab_pin.sym} 60 30 0 0 {name=l1b lab=s2p_bot}
-C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=C2 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=C2 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l2a lab=s2p_top}
 C {lab_pin.sym} 120 30 0 0 {name=l2b lab=s2p_bot}
-C {sg13g2_pr/cap_cmim.sym} 180 0 0 0 {name=C3 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 0 0 0 {name=C3 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 180 -30 0 0 {name=l3a lab=s2p_top}
 C {lab_pin.sym} 180 30 0 0 {name=l3b lab=s2p_bot}
-T {C_s2n 1.07 pF, 4 units} 360 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C4 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+T {C_s2n 1.09 pF, 4 units} 360 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C4 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l4a lab=s2n_top}
 C {lab_pin.sym} 360 30 0 0 {name=l4b lab=s2n_bot}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C5 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C5 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5a lab=s2n_top}
 C {lab_pin.sym} 420 30 0 0 {name=l5b lab=s2n_bot}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C6 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C6 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l6a lab=s2n_top}
 C {lab_pin.sym} 480 30 0 0 {name=l6b lab=s2n_bot}
-C {sg13g2_pr/cap_cmim.sym} 540 0 0 0 {name=C7 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 0 0 0 {name=C7 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l7a lab=s2n_top}
 C {lab_pin.sym} 540 30 0 0 {name=l7b lab=s2n_bot}
-T {C_I2p 0.536 pF, 2 units} 720 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C8 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+T {C_I2p 0.546 pF, 2 units} 720 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C8 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l8a lab=i2p_top}
 C {lab_pin.sym} 720 30 0 0 {name=l8b lab=i2p_bot}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C9 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C9 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l9a lab=i2p_top}
 C {lab_pin.sym} 780 30 0 0 {name=l9b lab=i2p_bot}
-T {C_I2n 0.536 pF, 2 units} 960 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C10 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+T {C_I2n 0.546 pF, 2 units} 960 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C10 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 0 {name=l10a lab=i2n_top}
 C {lab_pin.sym} 960 30 0 0 {name=l10b lab=i2n_bot}
-C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=C11 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=C11 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l11a lab=i2n_top}
 C {lab_pin.sym} 1020 30 0 0 {name=l11b lab=i2n_bot}
 T {edge dummies} 1200 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C12 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C12 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l12a lab=vss}
 C {lab_pin.sym} 1200 30 0 0 {name=l12b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=C13 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=C13 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l13a lab=vss}
 C {lab_pin.sym} 1260 30 0 0 {name=l13b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 0 0 0 {name=C14 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 0 0 0 {name=C14 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l14a lab=vss}
 C {lab_pin.sym} 1320 30 0 0 {name=l14b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1380 0 0 0 {name=C15 model=cap_cmim w=13.31u l=13.31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 0 0 0 {name=C15 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 0 {name=l15a lab=vss}
 C {lab_pin.sym} 1380 30 0 0 {name=l15b lab=vss}
-T {same 0.268 pF unit as caps_int1} 0 120 0 0 0.2 0.2 {}
+T {same 0.273 pF unit as caps_int1} 0 120 0 0 0.2 0.2 {}
 T {C_s2/C_I2 = 2 sets the loop coefficient} 0 150 0 0 0.2 0.2 {}
