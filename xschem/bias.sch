@@ -22,13 +22,13 @@ C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=ibias}
 T {input diode, 10 uA} 60 -20 0 0 0.2 0.2 {}
 T {PMOS cascode bias} -40 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN4 l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN4 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=pcas}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l8 lab=ibias}
-T {5 uA into the pcas diode} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MP4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 uA, so pcas recovers fast from output kicks} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MP4 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 170 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 230 0 1 {name=l10 lab=pcas}
 C {lab_pin.sym} 380 200 0 1 {name=l11 lab=vdd}
@@ -53,22 +53,23 @@ C {lab_pin.sym} 740 400 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l24 lab=pcas}
 T {low-voltage cascode reference} 780 380 0 0 0.2 0.2 {}
 T {NMOS cascode bias} -40 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP3 l=0.6u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP3 l=0.6u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2 PMOS units, 20 uA for the ncas diode} 60 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l26 lab=p3}
 C {lab_pin.sym} 20 600 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l28 lab=pbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MPC3 l=0.6u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MPC3 l=0.6u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 570 0 1 {name=l29 lab=p3}
 C {lab_pin.sym} 380 630 0 1 {name=l30 lab=ncas}
 C {lab_pin.sym} 380 600 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 340 600 0 0 {name=l32 lab=pcas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 570 0 1 {name=l33 lab=ncas}
 C {lab_pin.sym} 740 630 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 740 600 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 700 600 0 0 {name=l36 lab=ncas}
-T {weak diode, ncas one Vdsat above the NMOS gates} 780 580 0 0 0.2 0.2 {}
+T {20 uA diode, ncas one Vdsat above the NMOS gates} 780 580 0 0 0.2 0.2 {}
 T {NMOS mirror reference} -40 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MP2 l=0.6u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l37 lab=vdd}

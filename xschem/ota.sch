@@ -25,37 +25,37 @@ C {ipin.sym} -400 20 0 0 {name=p15 lab=ph2b}
 C {iopin.sym} -400 50 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -400 80 0 0 {name=p17 lab=vss}
 T {input pair and tail} -40 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MT l=2u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MT l=2u w=110u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tailc}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=nbias}
-T {20 NMOS units, 200 uA} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MTC l=2u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {22 NMOS units, 220 uA} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MTC l=2u w=110u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 380 30 0 1 {name=l6 lab=tailc}
 C {lab_pin.sym} 380 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=ncas}
 T {same Vds as the bias reference} 420 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M1 l=0.6u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M1 l=0.6u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=foldn}
 C {lab_pin.sym} 740 30 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 740 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 700 0 0 0 {name=l12 lab=inp}
-T {100 uA each, L 0.6u for low input capacitance} 780 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M2 l=0.6u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {110 uA each near weak inversion, about 2 mS for the sense node} 780 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M2 l=0.6u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=foldp}
 C {lab_pin.sym} 1100 30 0 1 {name=l14 lab=tail}
 C {lab_pin.sym} 1100 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l16 lab=inn}
 T {folding sources and PMOS cascodes} -40 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP1 l=0.6u w=170u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP1 l=0.6u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l18 lab=foldn}
 C {lab_pin.sym} 20 200 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=pbias}
-T {17 PMOS units, 170 uA} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MP2 l=0.6u w=170u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {18 PMOS units, 180 uA} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MP2 l=0.6u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 380 230 0 1 {name=l22 lab=foldp}
 C {lab_pin.sym} 380 200 0 1 {name=l23 lab=vdd}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 740 370 0 1 {name=l41 lab=botn}
 C {lab_pin.sym} 740 430 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 740 400 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 700 400 0 0 {name=l44 lab=cmi}
-T {7 units, so cmi equals nbias at balance} 780 380 0 0 0.2 0.2 {}
+T {7 units, so cmi equals nbias at balance, and 70 uA sets the slew rate} 780 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 400 0 0 {name=MNB2 l=2u w=35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 1 {name=l45 lab=botp}
 C {lab_pin.sym} 1100 430 0 1 {name=l46 lab=vss}
