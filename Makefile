@@ -5,8 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
+CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl test signoff clean
+# The kit's xschemrc takes the kit from PDK, and xschem keeps its state
+# under HOME, which is empty in CI.
+export PDK := ihp-sg13g2
+
+.PHONY: all netlist rtl logic test signoff check convert clean
 
 all: netlist rtl
 
@@ -14,8 +19,8 @@ all: netlist rtl
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
-	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	@mkdir -p build/netlist build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@
 
@@ -25,6 +30,23 @@ rtl: build/rtl/iq_decimator.vvp
 build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# tests and sign-off
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist rtl
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# whole-circuit conversion at tt: bitstream, words and spectrum
+convert: netlist rtl
+	signoff sim signoff/elebpsd.toml tracking --corner tt --at dc=0.75 --samples 0
+	$(PYTHON) -m meas.convert build/signoff/elebpsd.sim.tracking/spec/tracking/tt_dc_0.75 \
+	  --out build/convert
 
 clean:
 	rm -rf build
@@ -37,6 +59,14 @@ logic: build/logic/tb_reset.vvp
 	  grep -qx 'reset_unknowns = 0' build/logic/tb_reset.log && \
 	  grep -qx 'failures = 0' build/logic/tb_reset.log && \
 	  grep -Eqx 'words_checked = [1-9][0-9]*' build/logic/tb_reset.log
+
+# Only the reset figure is printed for sign-off, because the words that the
+# reset bench checks come from its own count, not from the model.
+.PHONY: logic-reset
+logic-reset:
+	@mkdir -p build/logic
+	@$(MAKE) -s logic > build/logic/make.log 2>&1 || { cat build/logic/make.log >&2; exit 1; }
+	@grep -x 'reset_unknowns = [0-9]*' build/logic/tb_reset.log
 
 build/logic/tb_reset.vvp: tests/logic/tb_reset.sv rtl/iq_decimator.sv
 	@mkdir -p build/logic

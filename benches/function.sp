@@ -9,7 +9,10 @@
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/elebpsd.spice
 .include $ROOT/benches/decimator.spice
-.option interp
+.param supply_start = 1
+
+* position 1 at 75 % of dC full scale
+.param dc = 0.75
 
 * positions change in ph1 of cycles 357, 613, 869 and 1125, at the word
 * boundaries of the bit rows
@@ -37,7 +40,10 @@ set num_threads=1
 save vdd vddd xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
 + i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
 + q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-tran 2n 691.2u
+tran 2n 691.2u 0 10n uic
+
+* regular 2 ns grid for the sample rows
+linearize
 
 * words from the decimator
 let iw = (v(i0) + 2*v(i1) + 4*v(i2) + 8*v(i3) + 16*v(i4) + 32*v(i5) + 64*v(i6)

@@ -10,7 +10,10 @@
 .include $ROOT/spice/elebpsd.spice
 .include $ROOT/benches/decimator.spice
 
-* position 1 at half of dC full scale, N = 8
+.param supply_start = 1
+
+* position 1 at mid-scale, N = 8
+.param dc = 0.5
 Vsel1 sel1_s 0 0
 Rsel1 sel1_s sel1 50
 Vsel0 sel0_s 0 {vdd}
@@ -29,7 +32,7 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 .control
 set num_threads=1
 save vdd_src vddd_src i(Vvdd) i(Vvddd)
-tran 2n 82u
+tran 2n 82u 0 10n uic
 let p_vdd  = -v(vdd_src) * i(Vvdd)
 let p_vddd = -v(vddd_src) * i(Vvddd)
 let p_avg = -1

@@ -12,23 +12,32 @@
 * ======================================================================
 * supplies and references
 * ======================================================================
-* Supply and references ramp together from zero over 10 us, so that every
-* bench starts as the startup bench does and no junction is forward biased
-* while vdd is low.
+* Supply and references ramp together over 10.1 us from the fraction
+* supply_start of their final value, which the bench sets: 0 for the startup
+* bench, 1 for the others. A ramp from zero stops the whole-circuit run with
+* "timestep too small" near 1 V of supply, so only the startup bench takes it.
 Vvss   vss       0  0
-Vvdd   vdd_src   0  pwl(0 0 10u {vdd})
+Vvdd   vdd_src   0  pwl(0 {supply_start * vdd} 10.1u {vdd})
 Rvdd   vdd_src   vdd   1
-Vvddd  vddd_src  0  pwl(0 0 10u {vddd})
+Vvddd  vddd_src  0  pwl(0 {supply_start * vddd} 10.1u {vddd})
 Rvddd  vddd_src  vddd  1
 
-Vvrefp vrefp_src 0  pwl(0 0 10u 2.5)
+Vvrefp vrefp_src 0  pwl(0 {supply_start * 2.5} 10.1u 2.5)
 Rvrefp vrefp_src vrefp 50
-Vvrefn vrefn_src 0  pwl(0 0 10u 0.5)
+Vvrefn vrefn_src 0  pwl(0 {supply_start * 0.5} 10.1u 0.5)
 Rvrefn vrefn_src vrefn 50
-Vvcm   vcm_src   0  pwl(0 0 10u 1.5)
+Vvcm   vcm_src   0  pwl(0 {supply_start * 1.5} 10.1u 1.5)
 Rvcm   vcm_src   vcm   50
-Vvcms  vcms_src  0  pwl(0 0 10u 1.5)
+Vvcms  vcms_src  0  pwl(0 {supply_start * 1.5} 10.1u 1.5)
 Rvcms  vcms_src  vcms  50
+
+* board decoupling
+Cvdd   vdd   vss   10n
+Cvddd  vddd  vss   10n
+Cvrefp vrefp vss   10n
+Cvrefn vrefn vss   10n
+Cvcm   vcm   vss   10n
+Cvcms  vcms  vss   10n
 
 * bias current into the pin
 Iibias vdd ibias 10u

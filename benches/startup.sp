@@ -8,7 +8,7 @@
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/elebpsd.spice
-.option interp
+.param supply_start = 0
 
 * position 1 at mid-scale, test off
 .param dc = 0.5
@@ -28,7 +28,7 @@ Cbs bs 0 20f
 .control
 set num_threads=1
 save vcm bs xdut.v1p xdut.v1n xdut.v2p xdut.v2n
-tran 2n 60u 0 50n uic
+tran 2n 60u 0 10n uic
 
 * common-mode error of both integrators
 let cm1 = abs(0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm))

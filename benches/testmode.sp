@@ -9,7 +9,10 @@
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/elebpsd.spice
 .include $ROOT/benches/decimator.spice
-.option interp
+.param supply_start = 1
+
+* sensing branch at mid-scale, unselected
+.param dc = 0.5
 
 * position 2, N = 8
 * test rises in ph1 of cycle 357, so the word of cycles 356 to 611 holds
@@ -34,7 +37,10 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 .control
 set num_threads=1
 save vdd vddd xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
-tran 2n 307.2u
+tran 2n 307.2u 0 10n uic
+
+* regular 2 ns grid for the sample rows
+linearize
 
 * one row a cycle: v2 before the strobe, the bit after it, in units of Q_FS
 let v2q = 1.25 * (v(xdut.v2p) - v(xdut.v2n))

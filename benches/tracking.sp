@@ -9,7 +9,7 @@
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/elebpsd.spice
 .include $ROOT/benches/decimator.spice
-.option interp
+.param supply_start = 1
 
 * position 1, test off, N = 8
 Vsel1 sel1_s 0 0
@@ -36,7 +36,10 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 set num_threads=1
 save vdd vddd dc_level xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
 + i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
-tran 2n 180.2u
+tran 2n 180.2u 0 10n uic
+
+* regular 2 ns grid for the sample rows
+linearize
 
 * word from the decimator
 let iw = (v(i0) + 2*v(i1) + 4*v(i2) + 8*v(i3) + 16*v(i4) + 32*v(i5) + 64*v(i6)

@@ -1,0 +1,154 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  faults found in the plan and their covering runs
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Faults of the plan
+---------------------
+
+The table lists every fault found in the plan before design, with the
+failing case, its severity, the fix and the test or run that covers it. A
+covering run marked *pending* is listed in ``signoff/pending`` until it has
+been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - C_fb and the comparator took v2 in the same phase and the new bit
+       drove C_dac at once, which gives NTF (1 + z^-2)/(1 - z^-1 + z^-2),
+       states near 100 Q_FS and about 30 dB
+     - serious
+     - bitreg holds the bit one cycle before the DAC
+     - ``tests/test_loop.py`` steps the loop in the order of the phase plan
+       and shows NTF 1 + z^-2; function bench at tt prints the peak of v1
+       (pending)
+   * - R2
+     - the sense-node charge C_xin v_x is lost at each reset, and C_xin
+       differed between positions by 4.5 pF
+     - serious
+     - C_eq on xin in positions 0 and 3
+     - function bench ratio at tt (pending); inmux bench prints C_xin of
+       every position
+   * - R3
+     - one raw N = 8 word is coarser than the 2 % agreement row
+     - serious
+     - agreement uses state-corrected words
+     - ``tests/test_words.py``: the corrected word of an ideal loop equals
+       the demodulated input
+   * - R4
+     - the test-mode run at N = 10 was too long for CI
+     - serious
+     - state-corrected N = 8 words, 306 us
+     - testmode bench; CPU table of the README
+   * - R5
+     - loop-coefficient tolerance was off by two
+     - moderate
+     - coefficient within 0.1 %, OTA gain floor 70 dB
+     - ota_ac at every corner; model sweep (not built yet)
+   * - R6
+     - the settling bench used a 1 Q_FS step
+     - moderate
+     - the largest loop step with position 1 on xin
+     - integrator bench
+   * - R7
+     - quantisation budget was in the wrong unit
+     - moderate
+     - 2.2 % of design full scale per raw 256-cycle word
+     - ``tests/test_figures.py``
+   * - R8
+     - the 3.6 V rail exceeds the 3.0 V rating of the sg13_hv cards
+     - moderate
+     - full-rail gates at least 0.6 um (NMOS) and 0.5 um (PMOS)
+     - SOA run at ff_hot (not built yet)
+   * - R9
+     - words started before the start-up allowance had passed
+     - note
+     - words start after 100 cycles
+     - startup bench
+   * - R10
+     - a separate sensor overloads the loop at the MIM corner
+     - serious
+     - C_off centred at 2.25 pF, C_dac 0.546 pF for a span of 0.70
+     - fixed-sensor bench (not built yet)
+   * - R11
+     - the sense-node loss is mostly gain and larger than budgeted
+     - serious
+     - C_eq at the mid-scale C_xin of position 1, w kappa at most 1.5 %
+     - inmux bench for C_xin and kappa (kappa not built yet); model (not
+       built yet)
+   * - R12
+     - ripple on vcms reached u3 through the xin reset and C_eq
+     - serious
+     - xin is reset to vcm, C_eq and the position 2 dummy return to vcm
+     - inmux bench, u3 change (not built yet)
+   * - R13
+     - the stability bench saw one switch state
+     - serious
+     - ota_loop holds the phi1 and the phi2 state for each integrator
+     - ota_loop bench
+   * - R14
+     - the agreement run sat on the carrier null
+     - serious
+     - agreement at dc = 1 on the tracking sensor
+     - model bench (not built yet)
+   * - R15
+     - phase margin of integrator 1 in phi1
+     - serious
+     - C_s2-sized load in phi1, second pole above 2.1 times the crossover
+     - ota_loop in both states
+   * - R16
+     - sense-node spread larger than budgeted
+     - moderate
+     - 0.25 pF dummy on xin in position 2
+     - inmux bench
+   * - R17
+     - CI time did not close
+     - moderate
+     - 1.3 s of CPU per simulated microsecond as the ceiling
+     - CPU table of the README (the ceiling is missed, see section 2)
+   * - R18
+     - dead band at the mid-scale null
+     - moderate
+     - ratio points around each corner's null
+     - model bench (not built yet)
+
+2. Faults found while building
+------------------------------
+
+The table lists what the circuit showed to be wrong in the plan or in the
+first netlists, with the fix that was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 40 20
+
+   * - failing case
+     - severity
+     - fix
+     - covering run
+   * - the whole modulator has no operating point, because switched
+       capacitor nodes and latches have no DC path
+     - serious
+     - every whole-circuit bench starts from zero with ``uic`` and ramps the
+       supply and the references over 10 us, as the startup bench does
+     - every whole-circuit bench
+   * - the whole-circuit run stops with "timestep too small" at a clock
+       edge with either integration method
+     - serious
+     - no ``.option interp``, a 10 ns step ceiling, the supply ramp ending
+       off the clock grid, ``method=gear``
+     - tracking deck at tt, first 16 us
+   * - the whole modulator takes about 11 s of CPU per simulated
+       microsecond at tt, against the 1.3 s of the plan
+     - serious
+     - open: the tracking, test-mode and function runs do not fit CI
+     - CPU table of the README

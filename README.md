@@ -1,0 +1,95 @@
+# elebpsd
+
+elebpsd is a switched-capacitor bandpass sigma-delta readout for a capacitive
+pressure sensor, in IHP SG13G2 on sg13_hv MOS, for a 3.0 V to 3.6 V supply
+from -40 C to 125 C. The sensor is excited with a sine at fs/4 = 500 kHz,
+coherent with the 2 MHz clock, and the modulator's noise-transfer notch
+(NTF 1 + z^-2) sits on the carrier, so the offsets and 1/f noise of the
+sensor and the amplifiers stay at DC. An I/Q integrate-and-dump decimator
+returns the real and imaginary parts of the selected branch admittance, and
+the host forms (u1 - u2)/u3 from the sensing, reference and resistor
+positions, so every gain that the positions share cancels without trim.
+
+Only `SIGNOFF PASS` from the `signoff` command is signed off. The first cut
+is not: `signoff run` ends in `SIGNOFF OPEN`, and the open rows are listed
+in `signoff/pending`.
+
+## 1. Block diagram
+
+The figure shows the signal path of one conversion.
+
+```
+ excp ──┬── C_N + dC ─ sns ─┐
+        ├── C_N ──────── ref ─┤  inmux      int1           int2        comparator
+        └── R ────────── res ─┼─ (select, ─► delaying  ──► non-delaying ─► StrongARM ─► bitreg ─► bs
+ excn ───── C_off ───────────┘   C_eq,     integrator     integrator      + SR latch      │
+                                  C_test)   (OTA, C_I1)    (OTA, C_I2)                     │
+                                     ▲          ▲ C_fb ◄───────┘                           │
+                                     │          └────── C_dac ◄── dac ◄────────────────────┘
+   clk ─► clkgen (ph1, ph2, early phases)       bias (10 uA) ─► OTAs
+   bs ─► lshift ─► iq_decimator (I, Q words, valid, exsync)
+```
+
+## 2. Results
+
+The table gives the figures of the first cut. Block figures come from
+`signoff sim signoff/elebpsd.toml BENCH --corner CORNER` on the schematic
+netlists with estimated wire loads. The whole-circuit rows have not
+produced a figure in CI yet (section 4).
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|---|
+| ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | schematic |
+| ota_pm, ota_loop.pm_deg | at least 55 deg | 74.1 | 76.6 | 74.8 | 73.8 | schematic |
+| cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.6 | 73.9 | 73.5 | 73.7 | schematic |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 145.6 | 159.4 | 140.3 | 152.8 | schematic |
+| logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL (Icarus) |
+| startup, startup.settle_us | at most 50 us | see section 4 | | | | schematic |
+| power, power.total_mw | at most 3.3 mW | see section 4 | | | | schematic |
+| function_tt, i_tracking, testmode_step | see limits | pending | pending | pending | pending | schematic |
+| sndr, ratiometric, model_agreement | see limits | not built | | | | model |
+
+## 3. Use
+
+The main job is one whole-circuit conversion at tt, position 1 at 75 % of
+dC full scale. It writes the bitstream, the I and Q words and a spectrum
+plot to `build/convert/`, and takes about 35 minutes of CPU.
+
+```
+make convert
+```
+
+The test command runs the measurement tests, the decimator's reset bench in
+Icarus and `signoff run` on every configuration in `signoff/`.
+
+```
+make check
+```
+
+The required tools are `signoff` (the sign-off command of this machine),
+ngspice with the kit's OSDI models, xschem, Icarus Verilog, GNU make and
+Python 3 with numpy, scipy, matplotlib and pytest. `.ci/run` installs the
+Python packages into `build/venv` and fails when a machine tool is missing.
+
+## 4. Simulation time
+
+The table gives the CPU time of each bench at tt, one thread per run.
+
+| bench | simulated | CPU at tt | CPU per simulated us |
+|---|---|---|---|
+| ota_ac | AC | 3 s | |
+| ota_loop | AC, four states | 52 s | |
+| integrator | 3.0 us | 59 s | about 18 s |
+| tracking | 180 us | see below | about 11 s |
+
+The whole modulator runs at about 11 s of CPU per simulated microsecond
+(measured on 16 us of the tracking deck at tt with `method=gear`,
+`reltol=1e-3` and a 10 ns step ceiling), against the 1.3 s of the plan. A
+tracking run then needs about 33 minutes, the test-mode run 56 minutes and
+the function run about 130 minutes, which does not fit the function bench's
+60 minutes or a CI run. CI holds each of these runs to 10 minutes, so their
+rows stand in `signoff/pending` until the CPU per microsecond is cut.
+
+Looser settings were tried and stop the run with "timestep too small" at a
+clock edge: the trapezoidal method, `.option interp`, a 50 ns step ceiling,
+and a supply ramp that starts from zero (the startup bench keeps that ramp).
