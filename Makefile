@@ -44,8 +44,9 @@ check: test signoff
 
 # whole-circuit conversion at tt: bitstream, words and spectrum
 convert: netlist rtl
-	signoff sim signoff/elebpsd.toml tracking --corner tt --at dc=0.75 --samples 0
-	$(PYTHON) -m meas.convert build/signoff/elebpsd.sim.tracking/spec/tracking/tt_dc_0.75 \
+	signoff sim benches/convert.toml conversion --corner tt --at dc=0.75 --samples 0 \
+	  --out build/convert/run
+	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
 
 clean:

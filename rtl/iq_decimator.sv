@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------
 // iq_decimator.sv  I and Q integrate and dump of the bitstream
 // ----------------------------------------------------------------------
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // bit is a SystemVerilog keyword, so that port is an escaped identifier
 module iq_decimator (

@@ -87,7 +87,7 @@ The whole modulator runs at about 11 s of CPU per simulated microsecond
 `reltol=1e-3` and a 10 ns step ceiling), against the 1.3 s of the plan. A
 tracking run then needs about 33 minutes, the test-mode run 56 minutes and
 the function run about 130 minutes, which does not fit the function bench's
-60 minutes or a CI run. CI holds each of these runs to 10 minutes, so their
+60 minutes or a CI run. CI holds each of these runs to 5 minutes, so their
 rows stand in `signoff/pending` until the CPU per microsecond is cut.
 
 Looser settings were tried and stop the run with "timestep too small" at a
