@@ -32,10 +32,13 @@ The figure shows the signal path of one conversion.
 
 ## 2. Results
 
-The table gives the figures of the first cut. Block figures come from
+The table gives the figures of the first cut. They come from
 `signoff sim signoff/elebpsd.toml BENCH --corner CORNER` on the schematic
-netlists with estimated wire loads. The whole-circuit rows have not
-produced a figure in CI yet (section 4).
+netlists with estimated wire loads, and the same rows are judged again by
+`signoff run` in CI. The power figure is that of vdd and vddd while the
+modulator runs; the vddd part (85 nW) covers the level shifters only,
+because the decimator runs as RTL in Icarus. The other whole-circuit rows
+have no figure yet (section 4).
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|---|
@@ -44,8 +47,8 @@ produced a figure in CI yet (section 4).
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.6 | 73.9 | 73.5 | 73.7 | schematic |
 | integrator_settling, integrator.settle_ns | at most 200 ns | 145.6 | 159.4 | 140.3 | 152.8 | schematic |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL (Icarus) |
-| startup, startup.settle_us | at most 50 us | see section 4 | | | | schematic |
-| power, power.total_mw | at most 3.3 mW | see section 4 | | | | schematic |
+| startup, startup.settle_us | at most 50 us | no figure (timestep too small at 37.75 us) | | | | schematic |
+| power, power.total_mw | at most 3.3 mW | 2.855 | | | | schematic |
 | function_tt, i_tracking, testmode_step | see limits | pending | pending | pending | pending | schematic |
 | sndr, ratiometric, model_agreement | see limits | not built | | | | model |
 
@@ -80,7 +83,8 @@ The table gives the CPU time of each bench at tt, one thread per run.
 | ota_ac | AC | 3 s | |
 | ota_loop | AC, four states | 52 s | |
 | integrator | 3.0 us | 59 s | about 18 s |
-| tracking | 180 us | see below | about 11 s |
+| power | 82 us | 916 s | 11.2 s |
+| tracking | 180 us | not finished within 30 minutes | about 11 s |
 
 The whole modulator runs at about 11 s of CPU per simulated microsecond
 (measured on 16 us of the tracking deck at tt with `method=gear`,
