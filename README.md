@@ -32,24 +32,35 @@ The figure shows the signal path of one conversion.
 
 ## 2. Results
 
-The table gives the figures of the first cut. They come from
-`signoff sim signoff/elebpsd.toml BENCH --corner CORNER` on the schematic
-netlists with estimated wire loads, and the same rows are judged again by
-`signoff run` in CI. The power figure is that of vdd and vddd while the
+The table gives the figures of the first cut, from `signoff run
+signoff/elebpsd.toml` in the last CI run on a clean clone (its
+`spec/values.csv`), on the schematic netlists with estimated wire loads. The power figure is that of vdd and vddd while the
 modulator runs; the vddd part (85 nW) covers the level shifters only,
 because the decimator runs as RTL in Icarus. The other whole-circuit rows
-have no figure yet (section 4).
+have no figure in CI yet (section 4).
+
+The first whole-circuit conversion (`make convert`, tt, position 1 at
+dc = 0.75, excitation phase 0) ran the loop stably and gave a raw N = 8 word
+of i = 0.0625 and q = 0.266 (state-corrected 0.0665 and 0.269) against
+i = 0.175 by design, a tracking error of 16.1 %. The magnitude was within
+4 % of the design value and the charge landed 25 degrees away from I, so the
+bench sensor's excitation now leads by 25 degrees. Two 70 us runs of the
+same deck at tt (ngspice on the generated conversion deck, +25 and -25
+degrees) gave state-corrected words over cycles 60 to 123 of i = 0.1738 and
+q = 0.2175 at +25 degrees (design 0.175 and 0.2228) and i = -0.054 at -25
+degrees. No raw 256-cycle word has been taken at +25 degrees yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|---|
 | ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | schematic |
 | ota_pm, ota_loop.pm_deg | at least 55 deg | 74.1 | 76.6 | 74.8 | 73.8 | schematic |
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.6 | 73.9 | 73.5 | 73.7 | schematic |
-| integrator_settling, integrator.settle_ns | at most 200 ns | 145.6 | 159.4 | 140.3 | 152.8 | schematic |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 145.7 | 159.3 | 140.0 | 152.5 | schematic |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL (Icarus) |
 | startup, startup.settle_us | at most 50 us | no figure (timestep too small at 37.75 us) | | | | schematic |
 | power, power.total_mw | at most 3.3 mW | 2.855 | | | | schematic |
-| function_tt, i_tracking, testmode_step | see limits | pending | pending | pending | pending | schematic |
+| i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 16.1 at phase 0 (`make convert`, see above) | pending | pending | pending | schematic |
+| function_tt, testmode_step | see limits | pending | pending | pending | pending | schematic |
 | sndr, ratiometric, model_agreement | see limits | not built | | | | model |
 
 ## 3. Use
@@ -84,7 +95,7 @@ The table gives the CPU time of each bench at tt, one thread per run.
 | ota_loop | AC, four states | 52 s | |
 | integrator | 3.0 us | 59 s | about 18 s |
 | power | 82 us | 916 s | 11.2 s |
-| tracking | 180 us | not finished within 30 minutes | about 11 s |
+| tracking (`make convert`) | 180 us | 2148 s | 11.9 s |
 
 The whole modulator runs at about 11 s of CPU per simulated microsecond
 (measured on 16 us of the tracking deck at tt with `method=gear`,
@@ -93,6 +104,9 @@ tracking run then needs about 33 minutes, the test-mode run 56 minutes and
 the function run about 130 minutes, which does not fit the function bench's
 60 minutes or a CI run. CI holds each of these runs to 5 minutes, so their
 rows stand in `signoff/pending` until the CPU per microsecond is cut.
+
+The last CI run on a clean clone took 1649 s of wall time on 8 cores, most
+of it the capped whole-circuit runs.
 
 Looser settings were tried and stop the run with "timestep too small" at a
 clock edge: the trapezoidal method, `.option interp`, a 50 ns step ceiling,
