@@ -3,10 +3,7 @@
 * ----------------------------------------------------------------------
 .param gx        = 0.5u
 .param gn        = 0.2u
-
-* The loop and the pi/4 window turn the charge by 25 degrees, so the
-* excitation leads by that much to put capacitive charge in I.
-.param theta_deg = 25
+.param theta_deg = 0
 
 * dC_X side for 0.5 pF x dc, from 1.5 fF/um^2 and 0.04 fF/um of edge
 .param cdx_ff    = {max(500 * dc, 2.2)}

@@ -43,12 +43,15 @@ The first whole-circuit conversion (`make convert`, tt, position 1 at
 dc = 0.75, excitation phase 0) ran the loop stably and gave a raw N = 8 word
 of i = 0.0625 and q = 0.266 (state-corrected 0.0665 and 0.269) against
 i = 0.175 by design, a tracking error of 16.1 %. The magnitude was within
-4 % of the design value and the charge landed 25 degrees away from I, so the
-bench sensor's excitation now leads by 25 degrees. Two 70 us runs of the
+4 % of the design value and the charge landed 25 degrees away from I. Two
+70 us runs of the
 same deck at tt (ngspice on the generated conversion deck, +25 and -25
 degrees) gave state-corrected words over cycles 60 to 123 of i = 0.1738 and
 q = 0.2175 at +25 degrees (design 0.175 and 0.2228) and i = -0.054 at -25
-degrees. No raw 256-cycle word has been taken at +25 degrees yet.
+degrees. With +25 degrees in the bench sensor, the power deck stopped with
+"timestep too small" at 37.75 us at tt in CI, so the bench keeps a phase of
+0 until that failure is mended, and the tracking rows read the rotated
+word.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|---|

@@ -7,7 +7,11 @@ charge landed 25 degrees away from I, because the bench excited the sensor
 with a phase of 0. The pi/4 window from the fall of ph1 to the fall of ph2
 alone turns the charge by 22.5 degrees.
 
-The bench sensor now sets theta_deg = 25. Runs of 70 us at tt at +25 and
--25 degrees gave state-corrected words over 64 cycles of i = 0.1738,
-q = 0.2175 and i = -0.054, q = 0.2727, so +25 degrees is the sign that puts
-the capacitive charge in I and the conductance in +Q.
+Runs of 70 us at tt at +25 and -25 degrees gave state-corrected words over
+64 cycles of i = 0.1738, q = 0.2175 and i = -0.054, q = 0.2727, so +25
+degrees is the phase that puts the capacitive charge in I and the
+conductance in +Q.
+
+The fix is not in the bench yet. With theta_deg = 25 the power deck at tt
+stopped in CI with "timestep too small" at 37.75 us, a clock edge, so the
+bench sensor keeps theta_deg = 0 until that numerical failure is mended.
