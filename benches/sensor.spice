@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 .param gx        = 0.5u
 .param gn        = 0.2u
-.param theta_deg = 0
+.param theta_deg = 25
 
 * dC_X side for 0.5 pF x dc, from 1.5 fF/um^2 and 0.04 fF/um of edge
 .param cdx_ff    = {max(500 * dc, 2.2)}

@@ -112,83 +112,83 @@ C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=ed1}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=da1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MND1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MND1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=d1}
 C {lab_pin.sym} 20 630 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l76 lab=ed1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MPD1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MPD1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 320 630 0 1 {name=l78 lab=d1}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 280 600 0 0 {name=l80 lab=ed1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MNPH1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MNPH1 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l81 lab=ph1}
 C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 580 600 0 0 {name=l84 lab=d1}
-T {drives 0.3 pF of switch gates} 680 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPPH1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 0.8 pF of switch gates in 0.4 ns} 680 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPPH1 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 920 630 0 1 {name=l86 lab=ph1}
 C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=l88 lab=d1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MNPHB1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MNPHB1 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=ph1b}
 C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=ed1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MPPHB1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=x1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MPPHB1 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=ph1b}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=ed1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNAK1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=x1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNAK1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=k1}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=sk1}
 C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=e1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 800 0 0 {name=MNBK1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 800 0 0 {name=MNBK1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l101 lab=sk1}
 C {lab_pin.sym} 320 830 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l104 lab=ed1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MPAK1 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MPAK1 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 620 830 0 1 {name=l106 lab=k1}
 C {lab_pin.sym} 620 800 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l108 lab=e1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 800 0 0 {name=MPBK1 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 800 0 0 {name=MPBK1 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 920 830 0 1 {name=l110 lab=k1}
 C {lab_pin.sym} 920 800 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 880 800 0 0 {name=l112 lab=ed1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MNKB1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MNKB1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l113 lab=kb1}
 C {lab_pin.sym} 1220 830 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1180 800 0 0 {name=l116 lab=k1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MPKB1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MPKB1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1520 830 0 1 {name=l118 lab=kb1}
 C {lab_pin.sym} 1520 800 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1480 800 0 0 {name=l120 lab=k1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNPHE1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNPHE1 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l121 lab=ph1e}
 C {lab_pin.sym} 20 1030 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} -20 1000 0 0 {name=l124 lab=k1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MPPHE1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MPPHE1 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=ph1e}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=k1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MNPHEB1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MNPHEB1 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l129 lab=ph1eb}
 C {lab_pin.sym} 620 1030 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 620 1000 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 580 1000 0 0 {name=l132 lab=kb1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MPPHEB1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MPPHEB1 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 920 1030 0 1 {name=l134 lab=ph1eb}
 C {lab_pin.sym} 920 1000 0 1 {name=l135 lab=vdd}
@@ -255,83 +255,83 @@ C {lab_pin.sym} 920 1370 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=ed2}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=da2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MND2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MND2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=d2}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=ed2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MPD2 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MPD2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=d2}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 1480 1400 0 0 {name=l192 lab=ed2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MNPH2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MNPH2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=ph2}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=d2}
-T {drives 0.3 pF of switch gates} 80 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=MPPH2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 0.8 pF of switch gates in 0.4 ns} 80 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=MPPH2 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=ph2}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=d2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MNPHB2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MNPHB2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=ph2b}
 C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=ed2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1600 0 0 {name=MPPHB2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=x2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1600 0 0 {name=MPPHB2 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=ph2b}
 C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=ed2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MNAK2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=x2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MNAK2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=k2}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=sk2}
 C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=e2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=MNBK2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=MNBK2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=sk2}
 C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1480 1600 0 0 {name=l216 lab=ed2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPAK2 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPAK2 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 20 1830 0 1 {name=l218 lab=k2}
 C {lab_pin.sym} 20 1800 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} -20 1800 0 0 {name=l220 lab=e2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1800 0 0 {name=MPBK2 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1800 0 0 {name=MPBK2 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=l221 lab=vdd}
 C {lab_pin.sym} 320 1830 0 1 {name=l222 lab=k2}
 C {lab_pin.sym} 320 1800 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 280 1800 0 0 {name=l224 lab=ed2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MNKB2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MNKB2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l225 lab=kb2}
 C {lab_pin.sym} 620 1830 0 1 {name=l226 lab=vss}
 C {lab_pin.sym} 620 1800 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 580 1800 0 0 {name=l228 lab=k2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1800 0 0 {name=MPKB2 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1800 0 0 {name=MPKB2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 920 1830 0 1 {name=l230 lab=kb2}
 C {lab_pin.sym} 920 1800 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 880 1800 0 0 {name=l232 lab=k2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MNPHE2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MNPHE2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l233 lab=ph2e}
 C {lab_pin.sym} 1220 1830 0 1 {name=l234 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l235 lab=vss}
 C {lab_pin.sym} 1180 1800 0 0 {name=l236 lab=k2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MPPHE2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MPPHE2 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1770 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 1520 1830 0 1 {name=l238 lab=ph2e}
 C {lab_pin.sym} 1520 1800 0 1 {name=l239 lab=vdd}
 C {lab_pin.sym} 1480 1800 0 0 {name=l240 lab=k2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MNPHEB2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MNPHEB2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l241 lab=ph2eb}
 C {lab_pin.sym} 20 2030 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 20 2000 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l244 lab=kb2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 2000 0 0 {name=MPPHEB2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2000 0 0 {name=MPPHEB2 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1970 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} 320 2030 0 1 {name=l246 lab=ph2eb}
 C {lab_pin.sym} 320 2000 0 1 {name=l247 lab=vdd}
@@ -360,3 +360,24 @@ C {lab_pin.sym} 600 2230 0 1 {name=l262 lab=vss}
 C {capa.sym} 900 2200 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 900 2170 0 1 {name=l263 lab=k2}
 C {lab_pin.sym} 900 2230 0 1 {name=l264 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MNX1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l265 lab=x1}
+C {lab_pin.sym} 20 2430 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} -20 2400 0 0 {name=l268 lab=d1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2400 0 0 {name=MPX1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 320 2430 0 1 {name=l270 lab=x1}
+C {lab_pin.sym} 320 2400 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 280 2400 0 0 {name=l272 lab=d1}
+T {ph1b from d1, so ed1 carries one small gate} 80 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2400 0 0 {name=MNX2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l273 lab=x2}
+C {lab_pin.sym} 620 2430 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} 620 2400 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 580 2400 0 0 {name=l276 lab=d2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2400 0 0 {name=MPX2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 920 2430 0 1 {name=l278 lab=x2}
+C {lab_pin.sym} 920 2400 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 880 2400 0 0 {name=l280 lab=d2}

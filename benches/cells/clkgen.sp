@@ -1,4 +1,4 @@
-* clkgen phase timing into 0.3 pF per line
+* clkgen phase timing into the switch gate loads
 
 * ----------------------------------------------------------------------
 * clkgen.sp  non-overlap, early-fall lead and fall spacing
@@ -17,14 +17,14 @@ Rclk clk_src clk 50
 Xgen clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
 
 * switch gate loads
-C1  ph1   0 0.3p
-C2  ph1b  0 0.3p
-C3  ph2   0 0.3p
-C4  ph2b  0 0.3p
-C5  ph1e  0 0.3p
-C6  ph1eb 0 0.3p
-C7  ph2e  0 0.3p
-C8  ph2eb 0 0.3p
+C1  ph1   0 0.8p
+C2  ph1b  0 0.8p
+C3  ph2   0 0.8p
+C4  ph2b  0 0.8p
+C5  ph1e  0 0.2p
+C6  ph1eb 0 0.2p
+C7  ph2e  0 0.2p
+C8  ph2eb 0 0.2p
 
 .control
 set num_threads=1

@@ -1,0 +1,41 @@
+# Newton failures at slow switch edges
+
+The whole-circuit decks at tt stopped with "timestep too small" a few
+nanoseconds after a clock edge, for example the test-mode deck at 11.25 us
+and, with a looser charge tolerance, the tracking deck within 3 us. The step
+was then cut eight times to 1.25e-20 s, and the last time point had taken
+1212 Newton iterations.
+
+ngspice does not go back to the last accepted solution after a failed
+Newton attempt. It starts the smaller step from the last iterate of the
+failed one, and the PSP models have no voltage limiting, so one failed
+attempt is never recovered. The cause is therefore whatever makes the first
+attempt fail, and runs of the tracking deck (16 us, tt, schematic) with the
+clock generator replaced by ideal sources showed it:
+
+| phase edges on the switch gates | chgtol | result |
+|---|---|---|
+| 0.2 ns, every phase | 1e-12 | passes 16 us |
+| 3 ns on ph1 and ph1b only | 1e-12 | stops at the comparator strobe |
+| 3 ns on ph2e and ph2eb only | 1e-12 | stops at 3.27 us |
+| 3 ns, every phase | 1e-12 | stops at 5.28 us |
+
+The first-cut clock generator drove about 0.8 pF of switch gates per phase
+from 4 um / 10 um inverters, so its edges took about 2 ns, and the
+comparator took ph1b, the most heavily loaded line, straight onto its tail
+and reset devices. Its regeneration then began while the strobe was still
+ramping.
+
+The fix is in the circuit. The clock generator's output inverters are
+16 um / 40 um behind 2 um / 5 um drivers, with ph1b and ph2b taken from their
+own inverter instead of the slow delay node, and the comparator buffers its
+strobe locally through two inverters. With both, the test-mode deck at tt
+ran past 11.25 us (run `ta`/`tb`/`tc` of the 14 us test-mode deck, schematic).
+The clock cell bench at the four corners gives a non-overlap of 5.14 ns
+(ss_cold) to 8.21 ns (ss_hot), an early-fall lead of 1.97 ns to 3.47 ns and
+falls 250 ns +/- 0.07 ns apart.
+
+A looser charge tolerance is no way round this. With `chgtol` at 1e-13 or
+1e-12 the steps jump whole logic transitions (one step took a delay node to
+-0.75 V) and every deck stopped within a few microseconds, so the default
+of 1e-14 stays.
