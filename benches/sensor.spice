@@ -31,6 +31,13 @@ Rvcm   vcm_src   vcm   50
 Vvcms  vcms_src  0  pwl(0 {supply_start * 1.5} 10.1u 1.5)
 Rvcms  vcms_src  vcms  50
 
+* The decoupled nodes start where their sources start. From zero, the
+* excitation would lift the sense pins above an uncharged vdd at t = 0,
+* which stops ff_hot on its first step.
+.ic v(vdd)={supply_start * vdd} v(vddd)={supply_start * vddd}
++   v(vrefp)={supply_start * 2.5} v(vrefn)={supply_start * 0.5}
++   v(vcm)={supply_start * 1.5} v(vcms)={supply_start * 1.5}
+
 * board decoupling
 Cvdd   vdd   vss   10n
 Cvddd  vddd  vss   10n
@@ -50,9 +57,16 @@ Ribias vdd ibias 10meg
 * clk rises at t = 0, excitation at fs/4 locked to it
 Vclk   clk_src   0  pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_src   clk   50
-Vexcp  excp_src  0  sin(1.5  1.0 500k 0 0 {theta_deg})
+
+* The excitation ramps with the supplies, as its driver would, because a
+* sine applied to an unpowered chip forward-biases the pin switches through
+* the sensor capacitors. ngspice pastes a braced expression into a B-source
+* as text, so each one sits in parentheses.
+Bexcp  excp_src  0  V = (({supply_start}) + ({1 - supply_start}) * min(time / 10.1e-6, 1))
++                     * (1.5 + sin(3.14159265e6 * time + ({theta_deg * pi / 180})))
 Rexcp  excp_src  excp  50
-Vexcn  excn_src  0  sin(1.5 -1.0 500k 0 0 {theta_deg})
+Bexcn  excn_src  0  V = (({supply_start}) + ({1 - supply_start}) * min(time / 10.1e-6, 1))
++                     * (1.5 - sin(3.14159265e6 * time + ({theta_deg * pi / 180})))
 Rexcn  excn_src  excn  50
 
 * ======================================================================

@@ -30,15 +30,34 @@ set num_threads=1
 save vcm bs xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 2n 60u 0 10n uic
 
+* regular 2 ns grid for the settled samples
+linearize
+
 * common-mode error of both integrators
 let cm1 = abs(0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm))
 let cm2 = abs(0.5 * (v(xdut.v2p) + v(xdut.v2n)) - v(vcm))
 let cm_err = cm1 + (cm2 - cm1) * (cm2 gt cm1)
-let t_cm = -1
+
+* The common modes are judged at the ends of ph1 and ph2, where the
+* switched-capacitor feedback has settled them; between, they jump with
+* every charge transfer.
+let k_bad = -1
+let k = 0
+while k < 119
+  let n_a = floor((k * 500n + 246n) / 2n + 0.5)
+  let n_b = floor((k * 500n + 496n) / 2n + 0.5)
+  if cm_err[n_a] gt 0.05 | cm_err[n_b] gt 0.05
+    let k_bad = k
+  end
+  let k = k + 1
+end
+
+echo "cm_last_bad_cycle = $&k_bad"
+
+* bitstream after the common modes
 let t_bs = -1
-meas tran t_cm when cm_err=0.05 fall=last > /dev/null
-let cm_end = cm_err[length(cm_err) - 1]
-if t_cm gt 0 & cm_end lt 0.05
+if k_bad lt 110
+  let t_cm = (k_bad + 1) * 500n
   meas tran t_bs when v(bs)=0.6 cross=1 from=$&t_cm > /dev/null
   if t_bs gt t_cm
     let settle = t_bs * 1e6

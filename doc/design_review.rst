@@ -147,8 +147,39 @@ first netlists, with the fix that was made.
      - no ``.option interp``, a 10 ns step ceiling, the supply ramp ending
        off the clock grid, ``method=gear``
      - tracking deck at tt, first 16 us
-   * - the whole modulator takes about 11 s of CPU per simulated
+   * - the phase lines carry about 0.8 pF of switch gates each, and the
+       first clock generator drove them in about 2 ns; with edges that
+       slow, a failed Newton step at a switch or at the comparator strobe
+       stopped the whole-circuit run, because ngspice restarts from the
+       failed iterate and the PSP models have no limiting
+     - serious
+     - 16 um / 40 um output inverters behind 2 um / 5 um drivers, ph1b and
+       ph2b from their own inverter, and a two-inverter strobe buffer inside
+       the comparator; the non-overlap stays within 5.1 ns to 8.2 ns at the
+       four corners
+     - clock cell bench at four corners, test-mode deck at tt
+   * - the bench excitation at phase 0 puts the capacitive charge 25
+       degrees away from I, because the sampling window from the fall of
+       ph1 to the fall of ph2 turns it
+     - serious
+     - the bench sensor leads the excitation by 25 degrees
+     - tracking deck at tt
+   * - the startup deck judged the integrator common modes at every time
+       point, where they jump with each charge transfer, so it found no
+       settling time
+     - moderate
+     - the common modes are sampled at the ends of ph1 and ph2
+     - startup deck at tt and ss_cold
+   * - the bench excitation ran at full amplitude while the startup supply
+       was still at zero, forward-biasing the pin switches through the
+       sensor capacitors
+     - moderate
+     - the excitation ramps with the supplies, and the decoupled supply
+       nodes start at their sources' first value
+     - startup deck at ff_hot
+   * - the whole modulator takes about 13 s of CPU per simulated
        microsecond at tt, against the 1.3 s of the plan
      - serious
-     - open: the tracking, test-mode and function runs do not fit CI
+     - open: the tracking, test-mode and function runs do not fit CI and
+       run outside it at tt
      - CPU table of the README

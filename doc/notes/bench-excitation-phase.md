@@ -12,6 +12,9 @@ Runs of 70 us at tt at +25 and -25 degrees gave state-corrected words over
 degrees is the phase that puts the capacitive charge in I and the
 conductance in +Q.
 
-The fix is not in the bench yet. With theta_deg = 25 the power deck at tt
-stopped in CI with "timestep too small" at 37.75 us, a clock edge, so the
-bench sensor keeps theta_deg = 0 until that numerical failure is mended.
+With theta_deg = 25 the power deck at tt first stopped in CI with
+"timestep too small" at 37.75 us, a clock edge, so the phase went back to 0
+until that failure was mended (see the note on Newton failures). The bench
+sensor now leads by 25 degrees, and the tracking deck at tt and dc = 0.75
+(`signoff sim`, 180 us, schematic) gave a raw word of 22, i = 0.1719 against
+0.175, an error of 0.45 % of full scale.

@@ -29,8 +29,10 @@ ramping.
 The fix is in the circuit. The clock generator's output inverters are
 16 um / 40 um behind 2 um / 5 um drivers, with ph1b and ph2b taken from their
 own inverter instead of the slow delay node, and the comparator buffers its
-strobe locally through two inverters. With both, the test-mode deck at tt
-ran past 11.25 us (run `ta`/`tb`/`tc` of the 14 us test-mode deck, schematic).
+strobe locally through two inverters. With both, a 14 us copy of the test-mode deck at tt ran
+past 11.25 us, and `signoff sim` at tt (schematic) then ran the whole
+test-mode deck (307 us), the tracking deck (180 us), the power deck (82 us)
+and the startup deck from zero supply (60 us) without a stop.
 The clock cell bench at the four corners gives a non-overlap of 5.14 ns
 (ss_cold) to 8.21 ns (ss_hot), an early-fall lead of 1.97 ns to 3.47 ns and
 falls 250 ns +/- 0.07 ns apart.
@@ -39,3 +41,9 @@ A looser charge tolerance is no way round this. With `chgtol` at 1e-13 or
 1e-12 the steps jump whole logic transitions (one step took a delay node to
 -0.75 V) and every deck stopped within a few microseconds, so the default
 of 1e-14 stays.
+
+The fault is not gone at every corner. The tracking deck at ff_hot still
+stops 0.9 ns after the clock's fall at 0.75 us, in the clock generator's
+input stage. A 2 ns step ceiling or `reltol=1e-4` carries the same deck
+past 2 us, at twice the CPU, so neither is in the configuration yet; the
+corner runs stay in signoff/pending.
