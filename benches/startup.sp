@@ -30,7 +30,13 @@ set num_threads=1
 save vcm bs xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 2n 60u 0 10n uic
 
-* regular 2 ns grid for the settled samples
+* regular 2 ns grid for the settled samples; a run that stopped early
+* leaves the samples out of range, so it gives no figure
+let t_end = time[length(time) - 1]
+if t_end lt 59.9u
+  echo "startup run stopped at $&t_end s"
+  quit
+end
 linearize
 
 * common-mode error of both integrators

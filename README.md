@@ -48,10 +48,10 @@ decimator runs as RTL in Icarus.
 | ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | CI |
 | ota_pm, ota_loop.pm_deg | at least 55 deg | 74.1 | 76.6 | 74.8 | 73.8 | CI |
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.6 | 73.9 | 73.5 | 73.7 | CI |
-| integrator_settling, integrator.settle_ns | at most 200 ns | 143.6 | 157.6 | | | signoff sim |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 143.6 | 157.6 | 138.4 | 151.1 | CI |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | CI, RTL (Icarus) |
-| power, power.total_mw | at most 3.3 mW | 2.904 | | | | signoff sim |
-| startup, startup.settle_us | at most 50 us | 16.0 | | 12.0 | stops at 10.25 us | signoff sim |
+| power, power.total_mw | at most 3.3 mW | 2.904 | | | | CI |
+| startup, startup.settle_us | at most 50 us | 12.5 | 18.0 | stops at 6.01 us | stops at 10.25 us | CI |
 | i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | not run | not run | stops at 0.75 us | signoff sim |
 | testmode_step, testmode.step_err_pct | at most 10 % | 3.12 | not run | not run | not run | signoff sim |
 | function_tt, function.err_max_pct_fs | at most 5 % FS | running | | | | signoff sim |
@@ -59,10 +59,7 @@ decimator runs as RTL in Icarus.
 
 The tracking run (position 1 at dc = 0.75, 180 us) gave a raw N = 8 word of
 22, i = 0.1719 against 0.175 by design. The test-mode run gave a step of
-0.1695 against 0.175 between its state-corrected words. The CI figures of
-the last clean-clone run replace the integrator, power and startup entries
-once it has run on this tree.
-
+0.1695 against 0.175 between its state-corrected words. 
 ## 3. Use
 
 The main job is one whole-circuit conversion at tt, position 1 at 75 % of
@@ -108,5 +105,6 @@ so CI holds the tracking, test-mode and function runs to 5 minutes and
 their rows stand in `signoff/pending` with the figures of section 2.
 `doc/notes/whole-circuit-cpu.md` splits the cost.
 
-The last CI run on a clean clone took 1649 s of wall time on 8 cores, most
-of it the capped whole-circuit runs.
+The last CI run on a clean clone took 1956 s of wall time on 8 cores, most
+of it the capped whole-circuit runs and the 30-minute startup and power
+runs.

@@ -11,6 +11,7 @@ the run.
 The deck now samples both common modes at the ends of ph1 and ph2 (246 ns
 and 496 ns into each cycle), where the switched-capacitor feedback has
 settled them, and takes the first cycle after the last sample above 50 mV.
-At tt (schematic, `signoff sim` of the startup bench with a 60-minute
-allowance) the last sample above 50 mV was in cycle 24 and the bitstream
-toggled at 16.0 us, against the 50 us limit.
+In the CI run (schematic) the last sample above 50 mV was in cycle 24 at
+tt and at ss_hot, and the bitstream toggled at 12.5 us and 18.0 us, against
+the 50 us limit. A run that stops early now prints no figure, because its
+samples would fall outside the data.
