@@ -54,12 +54,17 @@ decimator runs as RTL in Icarus.
 | startup, startup.settle_us | at most 50 us | 12.5 | 18.0 | stops at 6.01 us | stops at 10.25 us | CI |
 | i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | not run | not run | stops at 0.75 us | signoff sim |
 | testmode_step, testmode.step_err_pct | at most 10 % | 3.12 | not run | not run | not run | signoff sim |
-| function_tt, function.err_max_pct_fs | at most 5 % FS | running | | | | signoff sim |
+| function_tt, function.err_max_pct_fs | at most 5 % FS | 2.23 | | | | signoff sim |
 | sndr, ratiometric, model_agreement | see limits | not built | | | | model |
 
 The tracking run (position 1 at dc = 0.75, 180 us) gave a raw N = 8 word of
 22, i = 0.1719 against 0.175 by design. The test-mode run gave a step of
-0.1695 against 0.175 between its state-corrected words. 
+0.1695 against 0.175 between its state-corrected words. The function run
+(positions 3, 2, 1, 2 with C_test and 0, one 256-cycle word each after 100
+start-up cycles, 690 us) gave a worst raw-word error of 2.23 % of full
+scale, a peak first-integrator state of 2.45 Q_FS and (u1 - u2)/u3 =
+0.1917 + j 0.7506 against 0.1910 + j 0.7500 by design, 0.08 % of full
+scale. 
 ## 3. Use
 
 The main job is one whole-circuit conversion at tt, position 1 at 75 % of
@@ -96,11 +101,12 @@ up to eight runs sharing the machine.
 | startup | 60 us | 894 s | 14.9 s |
 | tracking | 180 us | 2657 s (wall) | 14.8 s |
 | testmode | 307 us | 4500 s (wall) | 14.7 s |
+| function | 690 us | about 10800 s (wall) | 15.7 s |
 
 The whole modulator runs at 13 s to 15 s of CPU per simulated microsecond,
 against the 1.3 s of the plan. The sharper clock edges that keep the runs
 alive cost about a fifth of that. The function run (690 us) then needs
-about 150 minutes, which does not fit its 60-minute allowance or a CI run,
+about 180 minutes, which does not fit its 60-minute allowance or a CI run,
 so CI holds the tracking, test-mode and function runs to 5 minutes and
 their rows stand in `signoff/pending` with the figures of section 2.
 `doc/notes/whole-circuit-cpu.md` splits the cost.
