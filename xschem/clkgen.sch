@@ -127,7 +127,7 @@ C {lab_pin.sym} 620 570 0 1 {name=l81 lab=ph1}
 C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 580 600 0 0 {name=l84 lab=d1}
-T {about 0.8 pF of switch gates in 0.4 ns} 680 580 0 0 0.2 0.2 {}
+T {about 0.8 pF of switch gates, 0.5 to 0.7 ns edges at tt} 680 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPPH1 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 920 630 0 1 {name=l86 lab=ph1}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=ph2}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=d2}
-T {about 0.8 pF of switch gates in 0.4 ns} 80 1580 0 0 0.2 0.2 {}
+T {about 0.8 pF of switch gates, 0.5 to 0.7 ns edges at tt} 80 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=MPPH2 l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=ph2}

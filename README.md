@@ -51,7 +51,7 @@ decimator runs as RTL in Icarus.
 | integrator_settling, integrator.settle_ns | at most 200 ns | 143.6 | 157.6 | 138.4 | 151.1 | CI |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | CI, RTL (Icarus) |
 | power, power.total_mw | at most 3.3 mW | 2.904 | | | | CI |
-| startup, startup.settle_us | at most 50 us | 12.5 | 18.0 | stops at 6.01 us | stops at 10.25 us | CI |
+| startup, startup.settle_us | at most 50 us | 12.5 | 18.0 | stops at 6.01 us | stops at 10.25 us | CI run logs (no row value, two corners gave none) |
 | i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | not run | not run | stops at 0.75 us | signoff sim |
 | testmode_step, testmode.step_err_pct | at most 10 % | 3.12 | not run | not run | not run | signoff sim |
 | function_tt, function.err_max_pct_fs | at most 5 % FS | 2.23 | | | | signoff sim |
