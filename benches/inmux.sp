@@ -11,6 +11,10 @@
 .include $ROOT/spice/inmux.spice
 .include $ROOT/benches/sensor.spice
 
+* sensor at mid-scale dC, supplies up from the start
+.param dc = 0.5
+.param supply_start = 1
+
 .param psel0 = 0
 .param psel1 = 0
 .param ptest = 0

@@ -96,7 +96,7 @@ Xsfb1  fbb  o2p  ph1  ph1b  vdd vss swtg
 Xsfb2  fbb  o2n  ph2  ph2b  vdd vss swtg
 Xsda1  daca vcm  ph1e ph1eb vdd vss swtg
 Xsda2  daca sum1 ph2  ph2b  vdd vss swtg
-Xdac   q qb ph1 ph2 vrefp vrefn vcm dacb vdd vss dac
+Xdac   q qb ph1 ph1b ph2 vrefp vrefn vcm dacb vdd vss dac
 
 Cw1s   sum1    vss  40f
 Cw1p   o1p     vss  30f

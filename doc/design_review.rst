@@ -156,7 +156,8 @@ first netlists, with the fix that was made.
      - 16 um / 40 um output inverters behind 2 um / 5 um drivers, ph1b and
        ph2b from their own inverter, and a two-inverter strobe buffer inside
        the comparator; the non-overlap stays within 5.1 ns to 8.2 ns at the
-       four corners
+       four corners; that clock generator was later replaced (see the RC
+       clock row below), and the new one has 20 um / 50 um output inverters
      - clock cell bench at four corners, test-mode deck at tt
    * - the bench excitation at phase 0 puts the capacitive charge 25
        degrees away from I, because the sampling window from the fall of
@@ -177,9 +178,33 @@ first netlists, with the fix that was made.
      - the excitation ramps with the supplies, and the decoupled supply
        nodes start at their sources' first value
      - startup deck at ff_hot
+   * - the clock generator with feedback from the other phase made each
+       clock edge a chain of about a dozen sequential transitions through
+       long-channel delay stages; it cost about 40 % of the whole-circuit
+       iterations, and the tracking deck at ff_hot stopped in its input
+       stage at 0.75 us
+     - serious
+     - one kit RC per phase (rppd of about 88 kohm into an 8 um x 8 um
+       cap_cmim) and NOR gates, 50 transistors; non-overlap 5.84 ns to
+       9.09 ns, falls 250.10 ns to 250.16 ns apart and early-fall leads of
+       1.16 ns to 2.16 ns at the four corners; 21 % fewer iterations, and
+       the ff_hot and ss_cold tracking decks run past 16 us
+     - clock cell bench at four corners, 16 us tracking decks at tt,
+       ff_hot and ss_cold
+   * - the bit register and the DAC made ph1b and ph2b with their own
+       inverters, and the input stage used seven swtg copies in parallel,
+       which added transitions and transistors to every iteration
+     - minor
+     - the clock generator's ph1b and ph2b go to both cells, and the
+       parallel copies are two wide transmission gates with the same
+       widths; 400 to 364 transistors in the modulator
+     - bit register and DAC cell benches at tt, 16 us tracking deck at tt
    * - the whole modulator takes about 13 s of CPU per simulated
        microsecond at tt, against the 1.3 s of the plan
      - serious
-     - open: the tracking, test-mode and function runs do not fit CI and
-       run outside it at tt
+     - the two rows above cut it to about 10 s; the rest of the circuit
+       alone, with ideal clock sources, needs about 6 s, so the tracking,
+       test-mode and function runs still do not fit CI and run outside it
+       at tt (three attempts recorded in the note "CPU time of the
+       whole modulator")
      - CPU table of the README

@@ -21,7 +21,7 @@ XI2 v1p v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph2e ph2eb vdd v
 XCMP v2p v2n ph1b bit bitb vdd vss comparator
 
 * the bit is held one cycle before it reaches the DAC
-XREG bit ph1 ph2 q qb vdd vss bitreg
+XREG bit ph1 ph1b ph2 ph2b q qb vdd vss bitreg
 
 * outputs to the 1.2 V decimator, clocked at the rise of ph2 when q is still
 XLSB q   bs    vdd vddd vss lshift

@@ -105,16 +105,23 @@ XMPC2  xtst  testi vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 * xin sampling
 * ======================================================================
 
-* reset to vcm in ph1
-XSR1   xin   vcm   ph1  ph1b vdd vss swtg
-XSR2   xin   vcm   ph1  ph1b vdd vss swtg
+* reset to vcm in ph1: twice a swtg in one gate, with its half-size dummies
+XMNR   xin   ph1   vcm   vss sg13_hv_nmos w=12u  l=0.6u ng=4
+XMPR   xin   ph1b  vcm   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+XMDNRA xin   ph1b  xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2  ; dummies take the channel charge
+XMDPRA xin   ph1   xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMDNRB vcm   ph1b  vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMDPRB vcm   ph1   vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 
-* transfer to the summing node in ph2, 5 in parallel for 150 ohm at ss_cold
-XST1   xin   sum   ph2  ph2b vdd vss swtg
-XST2   xin   sum   ph2  ph2b vdd vss swtg
-XST3   xin   sum   ph2  ph2b vdd vss swtg
-XST4   xin   sum   ph2  ph2b vdd vss swtg
-XST5   xin   sum   ph2  ph2b vdd vss swtg
+* transfer to the summing node in ph2: five swtg in one gate, 150 ohm at
+* ss_cold; one wide device rather than five copies, so each iteration of a
+* whole-circuit run evaluates six transistors instead of thirty
+XMNT   xin   ph2   sum   vss sg13_hv_nmos w=30u  l=0.6u ng=10
+XMPT   xin   ph2b  sum   vdd sg13_hv_pmos w=80u  l=0.5u ng=20
+XMDNTA xin   ph2b  xin   vss sg13_hv_nmos w=15u  l=0.6u ng=5
+XMDPTA xin   ph2   xin   vdd sg13_hv_pmos w=40u  l=0.5u ng=10
+XMDNTB sum   ph2b  sum   vss sg13_hv_nmos w=15u  l=0.6u ng=5
+XMDPTB sum   ph2   sum   vdd sg13_hv_pmos w=40u  l=0.5u ng=10
 
 * wire load estimates
 CWX    xin   vss   50f

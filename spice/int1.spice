@@ -25,7 +25,7 @@ XSDA1 daca vcm ph1e ph1eb vdd vss swtg
 XSDA2 daca sum ph2  ph2b  vdd vss swtg
 
 * reference switching of C_dac plate b
-XDAC q qb ph1 ph2 vrefp vrefn vcm dacb vdd vss dac
+XDAC q qb ph1 ph1b ph2 vrefp vrefn vcm dacb vdd vss dac
 
 * wire load estimates
 CWS   sum  vss 40f

@@ -9,31 +9,13 @@ bitreg.sch  master-slave register for the DAC bit
 ----------------------------------------------------------------------} -40 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=ph1}
+C {ipin.sym} -300 -155 0 0 {name=p8 lab=ph1b}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=ph2}
+C {ipin.sym} -300 -125 0 0 {name=p9 lab=ph2b}
 C {opin.sym} -300 -110 0 0 {name=p4 lab=q}
 C {opin.sym} -300 -80 0 0 {name=p5 lab=qb}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ph1n}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=ph1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPC1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=ph1n}
-C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=ph1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNC2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=ph2n}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=ph2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MPC2 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=ph2n}
-C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l16 lab=ph2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MNTM l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=d}
 C {lab_pin.sym} 20 230 0 1 {name=l18 lab=m}
@@ -43,7 +25,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MPTM l=0.5u w=2.5u ng=1 m=1 mod
 C {lab_pin.sym} 320 170 0 1 {name=l21 lab=m}
 C {lab_pin.sym} 320 230 0 1 {name=l22 lab=d}
 C {lab_pin.sym} 320 200 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 280 200 0 0 {name=l24 lab=ph2n}
+C {lab_pin.sym} 280 200 0 0 {name=l24 lab=ph2b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNM l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l25 lab=mb}
 C {lab_pin.sym} 620 230 0 1 {name=l26 lab=vss}
@@ -69,7 +51,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MNMF2 l=0.6u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 620 370 0 1 {name=l41 lab=m}
 C {lab_pin.sym} 620 430 0 1 {name=l42 lab=gm}
 C {lab_pin.sym} 620 400 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 580 400 0 0 {name=l44 lab=ph2n}
+C {lab_pin.sym} 580 400 0 0 {name=l44 lab=ph2b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=MNMF1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l45 lab=gm}
 C {lab_pin.sym} 920 430 0 1 {name=l46 lab=vss}
@@ -84,7 +66,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MPTS l=0.5u w=2.5u ng=1 m=1 mod
 C {lab_pin.sym} 320 570 0 1 {name=l53 lab=s}
 C {lab_pin.sym} 320 630 0 1 {name=l54 lab=mb}
 C {lab_pin.sym} 320 600 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l56 lab=ph1n}
+C {lab_pin.sym} 280 600 0 0 {name=l56 lab=ph1b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MNS l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l57 lab=q}
 C {lab_pin.sym} 620 630 0 1 {name=l58 lab=vss}
@@ -111,7 +93,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=MNSF2 l=0.6u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 620 770 0 1 {name=l73 lab=s}
 C {lab_pin.sym} 620 830 0 1 {name=l74 lab=gs}
 C {lab_pin.sym} 620 800 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 580 800 0 0 {name=l76 lab=ph1n}
+C {lab_pin.sym} 580 800 0 0 {name=l76 lab=ph1b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MNSF1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=l77 lab=gs}
 C {lab_pin.sym} 920 830 0 1 {name=l78 lab=vss}

@@ -10,6 +10,7 @@ dac.sch  one-bit reference switching of the DAC plate
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=q}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=qb}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=ph1}
+C {ipin.sym} -300 -125 0 0 {name=p11 lab=ph1b}
 C {ipin.sym} -300 -110 0 0 {name=p4 lab=ph2}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=vrefp}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=vrefn}
@@ -17,16 +18,6 @@ C {iopin.sym} -300 -20 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -300 10 0 0 {name=p8 lab=top}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 70 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ph1n}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=ph1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPC1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=ph1n}
-C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=ph1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNAP l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=gp}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=sp}
@@ -100,7 +91,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MPCM l=0.5u w=16u ng=4 m=1 mode
 C {lab_pin.sym} 920 570 0 1 {name=l61 lab=vcm}
 C {lab_pin.sym} 920 630 0 1 {name=l62 lab=top}
 C {lab_pin.sym} 920 600 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 880 600 0 0 {name=l64 lab=ph1n}
+C {lab_pin.sym} 880 600 0 0 {name=l64 lab=ph1b}
 C {capa.sym} 0 800 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 0 770 0 1 {name=l65 lab=gp}
 C {lab_pin.sym} 0 830 0 1 {name=l66 lab=vss}

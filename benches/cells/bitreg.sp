@@ -9,11 +9,15 @@
 Vdd  vdd  0 {vdd}
 Vss  vss  0 0
 
-* phases with 5 ns gaps, through 50 ohm
+* phases and their complements with 5 ns gaps, through 50 ohm
 Vph1 ph1_src 0 pulse(0 {vdd} 4n 2n 2n 238n 500n)
 Vph2 ph2_src 0 pulse(0 {vdd} 254n 2n 2n 238n 500n)
 Rph1 ph1_src ph1 50
 Rph2 ph2_src ph2 50
+Vph1b ph1b_src 0 pulse({vdd} 0 4n 2n 2n 238n 500n)
+Rph1b ph1b_src ph1b 50
+Vph2b ph2b_src 0 pulse({vdd} 0 254n 2n 2n 238n 500n)
+Rph2b ph2b_src ph2b 50
 
 * bit changes just after each fall of ph1, as the comparator output does
 Vd d_src 0 pwl(
@@ -23,7 +27,7 @@ Vd d_src 0 pwl(
 Rd d_src d 50
 
 * device under test, DAC gating and level shifter load
-Xreg d ph1 ph2 q qb vdd vss bitreg
+Xreg d ph1 ph1b ph2 ph2b q qb vdd vss bitreg
 Cq  q  0 20f
 Cqb qb 0 20f
 

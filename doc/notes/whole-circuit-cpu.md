@@ -1,46 +1,63 @@
 # CPU time of the whole modulator
 
 The plan budgets 1.3 s of CPU per simulated microsecond for the whole
-modulator. The first cut, about 400 PSP transistors, measured 46 s per
-microsecond with the first settings (trtol forced to 1 by the d_cosim
-bridges, `reltol=1e-4`, a 2 ns step ceiling) and about 11 s with the ones
-it keeps (`set xtrtol=7`, `reltol=1e-3`, `method=gear`, a 10 ns ceiling).
-About 80 % of the time is device evaluation, at about 3.4 ms a Newton
-iteration, and the deck needs about 1000 iterations a clock cycle.
+modulator, and the CI budget of 60 minutes on 8 cores needs at most about
+4.5 s for the 690 us function run to fit. The first cut, about 400 PSP
+transistors, measured 46 s per microsecond with the first settings (trtol
+forced to 1 by the d_cosim bridges, `reltol=1e-4`, a 2 ns step ceiling)
+and about 11 s with the ones it keeps (`set xtrtol=7`, `reltol=1e-3`,
+`method=gear`, a 10 ns ceiling).
 
-Runs of 14 us to 16 us of the tracking deck at tt (schematic) split the
-cost as follows.
+## Where the time goes
 
-| change | iterations | time points a cycle |
-|---|---|---|
-| none (first-cut clock generator) | 50508 in 16 us | 276 |
-| clock generator alone with switch loads | 53619 in 20 us | 282 |
-| clock generator replaced by ideal 1 ns sources | 30546 in 16 us | 240 |
-| sharpened clock generator, strobe buffer and 10 fF on the latch nodes (trial) | 52485 in 14 us | 336 |
-| the same with `xtrtol=14` | 39102 in 14 us | 236 |
-| the same with `chgtol=3e-14` | 42223 in 14 us | 247 |
-| the same with a 20 ns step ceiling | 51448 in 14 us | 318 |
+A 16 us run of the tracking deck at tt (schematic, before the attempts
+below) took 59323 Newton iterations over 10495 accepted and 3922 rejected
+time points. Its matrix load, the evaluation of the PSP devices, took 82 %
+of the time at about 2.9 ms an iteration; factor and solve took 14 %.
 
-Time points are counted over the whole run, start included. The clock generator sets most of the count: its edge chain of about a dozen
-sequential transitions, several of them slow long-channel ramps, takes about
-110 time points after each clock edge. The sharper edges that keep the run alive cost about a fifth more
-iterations. The looser tolerances save a quarter each but widen the steps across logic transitions, which is what stops the
-run (see the note on Newton failures), so they are not used. The 10 ns
-ceiling costs almost nothing.
+Of the 328 time points in a clock cycle, about 280 fall in the 12 ns after
+each clock edge, at steps of about 50 ps set by the truncation error; the
+rest of the cycle runs at the 10 ns ceiling. Every sharp step cut sits on a
+breakpoint of the clock source, so Newton failures are not what costs
+time at tt: the count of points is set by the transitions themselves, and
+each point takes about four iterations.
 
-The long rows therefore still do not fit CI. A clock generator with fewer
-sequential transitions and sharp edges, and fewer transistors evaluated in
-each iteration (the parallel xin switches, the static decode of the input
-stage), are the open work.
+Replacing the clock generator with ideal sources (not allowed in the
+product) removed about 40 % of the iterations. The rest of the circuit alone
+then needs about 1900 iterations per simulated microsecond, about 6 s at
+the measured cost per iteration.
 
-A second clock generator was drawn as a trial and is not in the design: a
-late and an early copy of clk, one kit RC per phase for the non-overlap
-(rppd of about 88 kohm into an 8 um x 8 um cap_cmim) and NOR gates, 50
-transistors against 66. On the clock cell bench it kept the non-overlap
-within 5.84 ns to 9.09 ns and the fall spacing within 250.16 ns at the four
-corners, with an early-fall lead of 1.16 ns to 2.16 ns. Alone with 20 switch
-loads over 20 us at tt it needed 10334 accepted points and 50398 iterations
-against 11629 and 64081 for the present cell, and ideal sources need 7587
-and 23593. That is a fifth of the clock generator's iterations, so less than
-a tenth of the whole circuit's, and it has not been run in the whole
-modulator.
+## Attempts to fit the function run into CI
+
+Runs of 16 us of the tracking deck at tt (schematic), four decks at once on
+8 cores; iteration counts are exact, times depend on the load of the
+machine.
+
+1. Simulator settings. `itl4` at 5 or 30 changes nothing, because ngspice
+   raises any transient iteration limit below 100 to 100; `gmin=1e-10` and
+   KLU change nothing; `rshunt=1e9` saves 0.3 % of the iterations,
+   `vntol=1e-4 abstol=1e-10` 7 %; `maxord=1` is slower (stopped by a
+   15-minute limit) and `method=trap` stops at 0.13 us. From the earlier
+   trials, `xtrtol=14` saves 25 % and `chgtol=3e-14` 20 %, but both widen
+   the steps across logic transitions, which is what stops the runs (see
+   the note on Newton failures). None is adopted.
+2. Fewer devices. The five parallel transfer switches and the two reset
+   switches of the input stage became two wide transmission gates, and the
+   bit register and the DAC take ph1b and ph2b from the clock generator
+   instead of making them with their own inverters: 400 to 364 transistors.
+   The iterations stay at 58983; the load time per iteration drops by
+   about 9 %.
+3. A clock generator with fewer sequential transitions: one kit RC per
+   phase (rppd of about 88 kohm into an 8 um x 8 um cap_cmim) and NOR gates,
+   50 transistors against 66. With attempt 2, the 16 us run needs 47080
+   iterations against 59323 (-21 %), and the same decks at ff_hot and
+   ss_cold, which stopped at 1.75 us at ff_hot with the previous clock
+   generator, run the whole 16 us. It is in the design.
+
+Together, attempts 2 and 3 give about 10 s of CPU per simulated
+microsecond at tt (the CPU table of the README has the measured figure of
+each bench), so the function run needs about two hours on one thread. The
+ideal-clock figure of about 6 s per microsecond bounds what any clock
+generator can give, so the function row cannot run inside the 60-minute
+CI with these models and this simulator; it runs outside CI with
+`signoff sim`, and its row stays in signoff/pending with that figure.

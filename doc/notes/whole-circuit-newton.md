@@ -26,7 +26,8 @@ comparator took ph1b, the most heavily loaded line, straight onto its tail
 and reset devices. Its regeneration then began while the strobe was still
 ramping.
 
-The fix is in the circuit. The clock generator's output inverters are
+The fix is in the circuit. The clock generator of that time (since replaced,
+see below)'s output inverters are
 16 um / 40 um behind 2 um / 5 um drivers, with ph1b and ph2b taken from their
 own inverter instead of the slow delay node, and the comparator buffers its
 strobe locally through two inverters. With both, a 14 us copy of the test-mode deck at tt ran
@@ -42,8 +43,25 @@ A looser charge tolerance is no way round this. With `chgtol` at 1e-13 or
 -0.75 V) and every deck stopped within a few microseconds, so the default
 of 1e-14 stays.
 
-The fault is not gone at every corner. The tracking deck at ff_hot still
-stops 0.9 ns after the clock's fall at 0.75 us, in the clock generator's
-input stage. A 2 ns step ceiling or `reltol=1e-4` carries the same deck
-past 2 us, at twice the CPU, so neither is in the configuration yet; the
-corner runs stay in signoff/pending.
+The fault was not gone at every corner. The tracking deck at ff_hot still
+stopped 0.9 ns after the clock's fall at 0.75 us, in the clock generator's
+input stage, and at 1.75 us once the input stage had fewer switches. A 2 ns
+step ceiling or `reltol=1e-4` carried it past 2 us at twice the CPU. The
+clock generator with RC delays and NOR gates (see the note on CPU time) has
+fewer sequential transitions, and with it 16 us copies of the tracking deck
+at ff_hot and ss_cold ran to the end. The corner runs of the whole
+modulator are not done yet and stay in signoff/pending.
+
+With the RC clock generator, the startup deck at ff_hot runs to the end
+(15.0 us), and at ss_cold it now stops at 21.76 us instead of 6.01 us.
+A copy of that deck that saves every node from 21.74 us shows where: the
+step had grown to 1.6 ns on the quiet RC ramp of the clock generator, 8 ns
+after the clock's fall, and the inverter that the ramp drives (dl) had just
+begun to switch. The first Newton attempt across the start of a
+high-gain transition failed, as in the cases above. Any delay line has an
+analog ramp that crosses an inverter threshold somewhere, so the remedy is
+not a different delay. Two copies of the deck with more load on the
+inverter outputs show how much the stop depends on the step sequence rather
+than on the circuit: with 50 fF on dl and dlb the deck ran to the end
+(14.0 us), with 200 fF it stopped at 4.77 us. Neither is taken into the
+design, and the ss_cold startup row stays open with the corner runs.
