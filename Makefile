@@ -11,7 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl logic test signoff check convert clean
+.PHONY: all netlist rtl logic test signoff check convert long clean
 
 all: netlist rtl
 
@@ -48,6 +48,19 @@ convert: netlist rtl
 	  --out build/convert/run
 	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
+
+# the whole-circuit runs that do not fit CI, at tt, three at a time
+long: netlist rtl
+	@mkdir -p build/long
+	signoff sim benches/long.toml function_long --corner tt --samples 0 \
+	  --out build/long/function > build/long/function.log 2>&1 & f=$$!; \
+	signoff sim benches/long.toml tracking_long --corner tt --at dc=0.75 --samples 0 \
+	  --out build/long/tracking > build/long/tracking.log 2>&1 & t=$$!; \
+	signoff sim benches/long.toml testmode_long --corner tt --samples 0 \
+	  --out build/long/testmode > build/long/testmode.log 2>&1 & m=$$!; \
+	wait $$f; rf=$$?; wait $$t; rt=$$?; wait $$m; rm=$$?; \
+	tail -n 3 build/long/function.log build/long/tracking.log build/long/testmode.log; \
+	test $$rf -eq 0 -a $$rt -eq 0 -a $$rm -eq 0
 
 clean:
 	rm -rf build

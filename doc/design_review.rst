@@ -202,7 +202,7 @@ first netlists, with the fix that was made.
    * - the whole modulator takes about 13 s of CPU per simulated
        microsecond at tt, against the 1.3 s of the plan
      - serious
-     - the two rows above cut it to about 10 s; the rest of the circuit
+     - the two rows above cut it to about 11 s; the rest of the circuit
        alone, with ideal clock sources, needs about 6 s, so the tracking,
        test-mode and function runs still do not fit CI and run outside it
        at tt (three attempts recorded in the note "CPU time of the

@@ -36,40 +36,42 @@ The table gives the figures of the first cut on the schematic netlists with
 estimated wire loads. The rows with a CI figure come from `signoff run
 signoff/elebpsd.toml` in the last CI run on a clean clone (its
 `spec/values.csv`). The whole-circuit runs do not fit CI (section 4), so
-their figures at tt come from `signoff sim` of the same benches with a
-longer allowance, on the design of this tree with the bench excitation as
-a plain sine source (the tree's B-source gives the same wave once the
-supplies are up). The power figure is that of vdd and vddd while the
-modulator runs; the vddd part covers the level shifters only, because the
-decimator runs as RTL in Icarus.
+their figures at tt come from `signoff sim` of the same decks with a
+longer allowance (`benches/long.toml`, run by `make long`). The power
+figure is that of vdd and vddd while the modulator runs; the vddd part
+covers the level shifters only, because the decimator runs as RTL in
+Icarus.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
 | ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | CI |
-| ota_pm, ota_loop.pm_deg | at least 55 deg | 74.1 | 76.6 | 74.8 | 73.8 | CI |
-| cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.6 | 73.9 | 73.5 | 73.7 | CI |
-| integrator_settling, integrator.settle_ns | at most 200 ns | 143.6 | 157.6 | 138.4 | 151.1 | CI |
+| ota_pm, ota_loop.pm_deg | at least 55 deg | 74.2 | 76.7 | 74.9 | 73.9 | CI |
+| cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.8 | 74.0 | 73.7 | 73.8 | CI |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 145.3 | 159.2 | 139.6 | 150.7 | CI |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | CI, RTL (Icarus) |
-| power, power.total_mw | at most 3.3 mW | 2.904 | | | | CI |
-| startup, startup.settle_us | at most 50 us | 12.5 | 18.0 | stops at 6.01 us | stops at 10.25 us | CI run logs (no row value, two corners gave none) |
-| i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | not run | not run | stops at 0.75 us | signoff sim |
-| testmode_step, testmode.step_err_pct | at most 10 % | 3.12 | not run | not run | not run | signoff sim |
-| function_tt, function.err_max_pct_fs | at most 5 % FS | 2.23 | | | | signoff sim |
+| power, power.total_mw | at most 3.3 mW | 2.901 | | | | CI |
+| startup, startup.settle_us | at most 50 us | STARTUP_ROW |
+| i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | not run | not run | not run | signoff sim |
+| testmode_step, testmode.step_err_pct | at most 10 % | 2.28 | not run | not run | not run | signoff sim |
+| function_tt, function.err_max_pct_fs | at most 5 % FS | 2.68 | | | | signoff sim |
 | sndr, ratiometric, model_agreement | see limits | not built | | | | model |
 
 The tracking run (position 1 at dc = 0.75, 180 us) gave a raw N = 8 word of
 22, i = 0.1719 against 0.175 by design. The test-mode run gave a step of
-0.1695 against 0.175 between its state-corrected words. The function run
+0.1710 against 0.175 between its state-corrected words. The function run
 (positions 3, 2, 1, 2 with C_test and 0, one 256-cycle word each after 100
-start-up cycles, 690 us) gave a worst raw-word error of 2.23 % of full
-scale, a peak first-integrator state of 2.45 Q_FS and (u1 - u2)/u3 =
-0.1917 + j 0.7506 against 0.1910 + j 0.7500 by design, 0.08 % of full
-scale. 
+start-up cycles, 690 us) gave a worst raw-word error of 2.68 % of full
+scale, a peak first-integrator state of 2.59 Q_FS and (u1 - u2)/u3 =
+0.1923 + j 0.7512 against 0.1910 + j 0.7500 by design, 0.13 % of full
+scale. These three runs are `signoff sim` of the benches of
+`benches/long.toml`, the commands of `make long`, on commit 1664c15; the
+later commits change only the startup deck, the Makefile and the documents.
+
 ## 3. Use
 
 The main job is one whole-circuit conversion at tt, position 1 at 75 % of
 dC full scale. It writes the bitstream, the I and Q words and a spectrum
-plot to `build/convert/`, and takes about 45 minutes of CPU.
+plot to `build/convert/`, and takes about 35 minutes of CPU.
 
 ```
 make convert
@@ -82,6 +84,13 @@ Icarus and `signoff run` on every configuration in `signoff/`.
 make check
 ```
 
+The function, tracking and test-mode runs that do not fit CI run at tt,
+three at a time, with `make long`; it takes about two hours.
+
+```
+make long
+```
+
 The required tools are `signoff` (the sign-off command of this machine),
 ngspice with the kit's OSDI models, xschem, Icarus Verilog, GNU make and
 Python 3 with numpy, scipy, matplotlib and pytest. `.ci/run` installs the
@@ -90,27 +99,30 @@ Python packages into `build/venv` and fails when a machine tool is missing.
 ## 4. Simulation time
 
 The table gives the CPU time of each bench at tt, one thread per run, with
-up to eight runs sharing the machine.
+up to eight runs sharing the machine: the short benches and power from the
+CI run on a clean clone of 1664c15, startup from the last CI run, and the
+long runs from `signoff sim` on 1664c15 with three runs at a time.
 
 | bench | simulated | CPU at tt | CPU per simulated us |
 |---|---|---|---|
 | ota_ac | AC | 3 s | |
-| ota_loop | AC, four states | 52 s | |
-| integrator | 3.0 us | 59 s | about 18 s |
-| power | 82 us | 1224 s | 14.9 s |
-| startup | 60 us | 894 s | 14.9 s |
-| tracking | 180 us | 2657 s (wall) | 14.8 s |
-| testmode | 307 us | 4500 s (wall) | 14.7 s |
-| function | 690 us | about 10800 s (wall) | 15.7 s |
+| ota_loop | AC, four states | 51 s | |
+| integrator | 3.0 us | 79 s | about 26 s |
+| power | 82 us | 1133 s | 13.8 s |
+| startup | 60 us | STARTUP_CPU |
+| tracking | 180 us | 2091 s (wall) | 11.6 s |
+| testmode | 307 us | 3408 s (wall) | 11.1 s |
+| function | 690 us | 7977 s (wall) | 11.6 s |
 
-The whole modulator runs at 13 s to 15 s of CPU per simulated microsecond,
-against the 1.3 s of the plan. The sharper clock edges that keep the runs
-alive cost about a fifth of that. The function run (690 us) then needs
-about 180 minutes, which does not fit its 60-minute allowance or a CI run,
-so CI holds the tracking, test-mode and function runs to 5 minutes and
-their rows stand in `signoff/pending` with the figures of section 2.
-`doc/notes/whole-circuit-cpu.md` splits the cost.
+The whole modulator runs at about 11 s to 14 s of CPU per simulated
+microsecond, against the 1.3 s of the plan. The clock generator with RC
+delays, the shared phase complements and the merged input switches cut
+about a fifth; with ideal clock sources the rest of the circuit alone
+still needs about 6 s. The function run (690 us) needs about two hours,
+which does not fit its 60-minute allowance or a CI run, so CI holds the
+tracking, test-mode and function runs to 5 minutes and their rows stand in
+`signoff/pending` with the figures of section 2.
+The note "CPU time of the whole modulator" splits the cost and records the
+attempts.
 
-The last CI run on a clean clone took 1956 s of wall time on 8 cores, most
-of it the capped whole-circuit runs and the 30-minute startup and power
-runs.
+CI_WALL

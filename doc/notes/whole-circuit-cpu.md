@@ -54,10 +54,17 @@ machine.
    ss_cold, which stopped at 1.75 us at ff_hot with the previous clock
    generator, run the whole 16 us. It is in the design.
 
-Together, attempts 2 and 3 give about 10 s of CPU per simulated
-microsecond at tt (the CPU table of the README has the measured figure of
-each bench), so the function run needs about two hours on one thread. The
-ideal-clock figure of about 6 s per microsecond bounds what any clock
-generator can give, so the function row cannot run inside the 60-minute
-CI with these models and this simulator; it runs outside CI with
-`signoff sim`, and its row stays in signoff/pending with that figure.
+Together, attempts 2 and 3 give about 11 s of CPU per simulated
+microsecond at tt: `signoff sim` of the whole decks at tt, three at a time
+on 8 cores, took 2091 s for the tracking run (180 us) and 3408 s for the
+test-mode run (307 us). The function run (690 us) therefore needs about two
+hours on one thread.
+
+With the clock generator replaced by ideal sources at its tt timing (not
+allowed in the product), the present rest of the circuit needs 35527
+iterations in the same 16 us, about 6.3 s per microsecond under the same
+load, so even then the function run would take about 72 minutes. No clock
+generator can bring it inside the 60-minute CI with these models and this
+simulator. The function, tracking and test-mode runs therefore run outside
+CI (`make long`), and their rows stay in signoff/pending with those
+figures.

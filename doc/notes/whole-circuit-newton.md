@@ -65,3 +65,15 @@ inverter outputs show how much the stop depends on the step sequence rather
 than on the circuit: with 50 fF on dl and dlb the deck ran to the end
 (14.0 us), with 200 fF it stopped at 4.77 us. Neither is taken into the
 design, and the ss_cold startup row stays open with the corner runs.
+
+Once the bit register and the DAC took their complements from the clock
+generator, the startup deck at tt stopped at 2.45 us (CI run on a clean
+clone of 1664c15), with the supply at 0.80 V. The copy that saves every node
+shows the bit register's master latch regenerating inside one 5 ns step: at
+that supply the signals are slow, so the truncation error allows long
+steps, but a latch still flips within a few nanoseconds. A copy with the
+cells' own inverters back ran to the end (13.0 us), and so did a copy of
+the new design with a 2 ns step ceiling (13.0 us). The startup deck now has
+the 2 ns ceiling, which costs about a fifth more CPU on that deck (767 s
+against 628 s for the two copies at tt); at
+ss_cold the same ceiling still stops, at 23.26 us.
