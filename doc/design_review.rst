@@ -199,10 +199,18 @@ first netlists, with the fix that was made.
        parallel copies are two wide transmission gates with the same
        widths; 400 to 364 transistors in the modulator
      - bit register and DAC cell benches at tt, 16 us tracking deck at tt
+   * - below about 1 V of supply the startup deck takes 5 ns steps, and the
+       bit register's latch regenerating inside one stopped the run at tt
+       at 2.45 us
+     - moderate
+     - a 2 ns step ceiling in the startup deck (13.0 us at tt); at ss_cold
+       the deck still stops after the ramp
+     - startup deck at tt and ss_cold
    * - the whole modulator takes about 13 s of CPU per simulated
        microsecond at tt, against the 1.3 s of the plan
      - serious
-     - the two rows above cut it to about 11 s; the rest of the circuit
+     - the RC clock generator and the shared complements (rows above) cut
+       it to about 11 s; the rest of the circuit
        alone, with ideal clock sources, needs about 6 s, so the tracking,
        test-mode and function runs still do not fit CI and run outside it
        at tt (three attempts recorded in the note "CPU time of the

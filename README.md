@@ -35,12 +35,12 @@ The figure shows the signal path of one conversion.
 The table gives the figures of the first cut on the schematic netlists with
 estimated wire loads. The rows with a CI figure come from `signoff run
 signoff/elebpsd.toml` in the last CI run on a clean clone (its
-`spec/values.csv`). The whole-circuit runs do not fit CI (section 4), so
-their figures at tt come from `signoff sim` of the same decks with a
-longer allowance (`benches/long.toml`, run by `make long`). The power
-figure is that of vdd and vddd while the modulator runs; the vddd part
-covers the level shifters only, because the decimator runs as RTL in
-Icarus.
+`spec/values.csv` and, for startup, its run logs; commit f605407). The
+whole-circuit runs do not fit CI (section 4), so their figures at tt come
+from `signoff sim` of the same decks with a longer allowance
+(`benches/long.toml`, run by `make long`). The power figure is that of vdd
+and vddd while the modulator runs; the vddd part covers the level shifters
+only, because the decimator runs as RTL in Icarus.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Icarus.
 | integrator_settling, integrator.settle_ns | at most 200 ns | 145.3 | 159.2 | 139.6 | 150.7 | CI |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | CI, RTL (Icarus) |
 | power, power.total_mw | at most 3.3 mW | 2.901 | | | | CI |
-| startup, startup.settle_us | at most 50 us | STARTUP_ROW |
+| startup, startup.settle_us | at most 50 us | 13.0 | 17.0 | stops at 23.26 us | 14.0 | CI run logs (no row value, one corner gave none) |
 | i_tracking at dc = 0.75, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | not run | not run | not run | signoff sim |
 | testmode_step, testmode.step_err_pct | at most 10 % | 2.28 | not run | not run | not run | signoff sim |
 | function_tt, function.err_max_pct_fs | at most 5 % FS | 2.68 | | | | signoff sim |
@@ -65,7 +65,8 @@ scale, a peak first-integrator state of 2.59 Q_FS and (u1 - u2)/u3 =
 0.1923 + j 0.7512 against 0.1910 + j 0.7500 by design, 0.13 % of full
 scale. These three runs are `signoff sim` of the benches of
 `benches/long.toml`, the commands of `make long`, on commit 1664c15; the
-later commits change only the startup deck, the Makefile and the documents.
+later commits change the startup deck, add that configuration and its make
+target, and edit the documents and `signoff/pending`, not the circuit.
 
 ## 3. Use
 
@@ -100,8 +101,9 @@ Python packages into `build/venv` and fails when a machine tool is missing.
 
 The table gives the CPU time of each bench at tt, one thread per run, with
 up to eight runs sharing the machine: the short benches and power from the
-CI run on a clean clone of 1664c15, startup from the last CI run, and the
-long runs from `signoff sim` on 1664c15 with three runs at a time.
+CI run on a clean clone of 1664c15, startup (with its 2 ns step ceiling)
+from the CI run on a clean clone of f605407, and the long runs from
+`signoff sim` on 1664c15 with three runs at a time.
 
 | bench | simulated | CPU at tt | CPU per simulated us |
 |---|---|---|---|
@@ -109,7 +111,7 @@ long runs from `signoff sim` on 1664c15 with three runs at a time.
 | ota_loop | AC, four states | 51 s | |
 | integrator | 3.0 us | 79 s | about 26 s |
 | power | 82 us | 1133 s | 13.8 s |
-| startup | 60 us | STARTUP_CPU |
+| startup | 60 us | 794 s | 13.2 s |
 | tracking | 180 us | 2091 s (wall) | 11.6 s |
 | testmode | 307 us | 3408 s (wall) | 11.1 s |
 | function | 690 us | 7977 s (wall) | 11.6 s |
@@ -125,4 +127,6 @@ tracking, test-mode and function runs to 5 minutes and their rows stand in
 The note "CPU time of the whole modulator" splits the cost and records the
 attempts.
 
-CI_WALL
+The last CI run, on a clean clone of f605407, took 1602 s of wall time on
+8 cores (SIGNOFF OPEN, exit 0), most of it the capped whole-circuit runs
+and the startup and power runs.
