@@ -44,7 +44,7 @@ check: test signoff
 
 # whole-circuit conversion at tt: bitstream, words and spectrum
 convert: netlist rtl
-	signoff sim benches/convert.toml conversion --corner tt --at dc=0.75 --samples 0 \
+	signoff sim benches/long.toml tracking_long --corner tt --at dc=0.75 --samples 0 \
 	  --out build/convert/run
 	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
