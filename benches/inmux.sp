@@ -9,11 +9,10 @@
 .include build/netlist/cap_eq.spice
 .include build/netlist/cap_test.spice
 .include $ROOT/spice/inmux.spice
-.include $ROOT/benches/sensor.spice
-
 * sensor at mid-scale dC, supplies up from the start
 .param dc = 0.5
 .param supply_start = 1
+.include $ROOT/benches/sensor.spice
 
 .param psel0 = 0
 .param psel1 = 0
