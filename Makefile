@@ -4,16 +4,30 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 CONFIGS  := $(wildcard signoff/*.toml)
+PACKAGES := numpy scipy matplotlib pytest
+CPU_START_US ?= 10
+
+# The sign-off post scripts call python3, so the environment's comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # The kit's xschemrc takes the kit from PDK, and xschem keeps its state
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl logic test signoff check convert long clean
+.PHONY: all venv netlist rtl logic test signoff check convert long cpu clean
 
 all: netlist rtl
+
+# Python environment of the measurement scripts
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@touch $@
 
 # xschem leaves
 netlist: $(NETLISTS)
@@ -32,10 +46,10 @@ build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 	iverilog -g2012 -o $@ $<
 
 # tests and sign-off
-test: logic
+test: venv logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: venv netlist rtl
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -43,14 +57,14 @@ signoff: netlist rtl
 check: test signoff
 
 # whole-circuit conversion at tt: bitstream, words and spectrum
-convert: netlist rtl
+convert: venv netlist rtl
 	signoff sim benches/long.toml tracking_long --corner tt --at dc=0.75 --samples 0 \
 	  --out build/convert/run
 	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
 
 # the whole-circuit runs that do not fit CI, at tt, three at a time
-long: netlist rtl
+long: venv netlist rtl
 	@mkdir -p build/long
 	signoff sim benches/long.toml function_long --corner tt --samples 0 \
 	  --out build/long/function > build/long/function.log 2>&1 & f=$$!; \
@@ -61,6 +75,10 @@ long: netlist rtl
 	wait $$f; rf=$$?; wait $$t; rt=$$?; wait $$m; rm=$$?; \
 	tail -n 3 build/long/function.log build/long/tracking.log build/long/testmode.log; \
 	test $$rf -eq 0 -a $$rt -eq 0 -a $$rm -eq 0
+
+# Newton iterations of 16 us after the wait at three corners, side by side
+cpu: venv netlist rtl
+	$(PYTHON) -m meas.cpu --start-us $(CPU_START_US) --out build/cpu
 
 clean:
 	rm -rf build
