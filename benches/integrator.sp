@@ -45,8 +45,6 @@ Rclk   clk_s   clk 50
 .param v2_first = 0.52
 
 * DAC bit, low in even cycles
-Vq     q_s     0 pulse(0 {vdd} 550n 2n 2n 498n 1u)
-Rq     q_s     q 50
 Vqb    qb_s    0 pulse({vdd} 0 550n 2n 2n 498n 1u)
 Rqb    qb_s    qb 50
 
@@ -91,7 +89,7 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 * ======================================================================
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
-XINT1  sum v1p v1n v2p v2n q qb vrefp vrefn vcm nbias pbias ncas pcas
+XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 +      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
 
 * ======================================================================

@@ -49,7 +49,6 @@ Vph2eb ph2eb_s 0 {vdd * (1 - ph2_on)}
 Rph2eb ph2eb_s ph2eb 50
 
 * DAC bit high, position 1, test off
-Vq     q       0 {vdd}
 Vqb    qb      0 0
 Vsel0  sel0    0 {vdd}
 Vsel1  sel1    0 0
@@ -96,7 +95,7 @@ Xsfb1  fbb  o2p  ph1  ph1b  vdd vss swtg
 Xsfb2  fbb  o2n  ph2  ph2b  vdd vss swtg
 Xsda1  daca vcm  ph1e ph1eb vdd vss swtg
 Xsda2  daca sum1 ph2  ph2b  vdd vss swtg
-Xdac   q qb ph1 ph1b ph2 vrefp vrefn vcm dacb vdd vss dac
+Xdac   qb ph1 ph1b ph2 ph2b vrefp vrefn vcm dacb vdd vss dac
 
 Cw1s   sum1    vss  40f
 Cw1p   o1p     vss  30f

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * int1.spice  delaying integrator with DAC and resonator feedback
 * ----------------------------------------------------------------------
-.subckt int1 sum v1p v1n v2p v2n q qb vrefp vrefn vcm nbias pbias ncas pcas
+.subckt int1 sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 + ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss
 
 * amplifier, inverting input on vcm
@@ -25,7 +25,7 @@ XSDA1 daca vcm ph1e ph1eb vdd vss swtg
 XSDA2 daca sum ph2  ph2b  vdd vss swtg
 
 * reference switching of C_dac plate b
-XDAC q qb ph1 ph1b ph2 vrefp vrefn vcm dacb vdd vss dac
+XDAC qb ph1 ph1b ph2 ph2b vrefp vrefn vcm dacb vdd vss dac
 
 * wire load estimates
 CWS   sum  vss 40f

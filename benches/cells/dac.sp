@@ -22,15 +22,15 @@ Rph1 ph1_src ph1 50
 Rph2 ph2_src ph2 50
 Vph1b ph1b_src 0 pulse({vdd} 0 4n 2n 2n 238n 500n)
 Rph1b ph1b_src ph1b 50
+Vph2b ph2b_src 0 pulse({vdd} 0 254n 2n 2n 238n 500n)
+Rph2b ph2b_src ph2b 50
 
 * bit 1 in the first two cycles, 0 in the third, changed in ph1
-Vq  q_src  0 pwl(0 {vdd} 1100n {vdd} 1102n 0)
 Vqb qb_src 0 pwl(0 0     1100n 0     1102n {vdd})
-Rq  q_src  q  50
 Rqb qb_src qb 50
 
 * device under test, C_dac to a held summing node
-Xdac q qb ph1 ph1b ph2 vrefp vrefn vcm top vdd vss dac
+Xdac qb ph1 ph1b ph2 ph2b vrefp vrefn vcm top vdd vss dac
 XCdac top sum cap_cmim w=18.9u l=18.9u m=1
 Vsum sum_src 0 1.5
 Rsum sum_src sum 50
