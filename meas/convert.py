@@ -9,7 +9,7 @@ import numpy as np
 
 from meas import words
 
-STARTUP         = 100
+STARTUP         = 0
 BITSTREAM       = "bitstream.txt"
 WORDS           = "iq_words.txt"
 SPECTRUM        = "spectrum.png"
@@ -88,7 +88,7 @@ def _parser():
     parser.add_argument("rundir", type=Path)
     parser.add_argument("--file", default="samples.txt", help="sample file in RUNDIR")
     parser.add_argument("--out", type=Path, help="folder for the outputs, default RUNDIR")
-    parser.add_argument("--start", type=int, default=STARTUP, help="cycle of the first word")
+    parser.add_argument("--start", type=int, default=STARTUP, help="row of the first word in the sample file")
     parser.add_argument("--nsel", type=int, default=0, help="word length code, N = 8 + nsel")
     parser.add_argument("--swing", type=float, help="bit column swing, default its largest value")
     return parser

@@ -26,8 +26,8 @@ RESISTOR     = 636.6e3
 FUNCTION_DC  = 0.75
 
 TEST_STEP    = SPAN * C_TEST / DC_FULL
-STARTUP      = 100
 LENGTH       = 256
+CM_LIMIT     = 0.05                  # V, output common mode against vcm
 
 
 # ======================================================================
@@ -70,19 +70,29 @@ def function_ratio(dc=FUNCTION_DC, sign=1):
 # Figures
 # ======================================================================
 
-def tracking(samples, dc, start=STARTUP, length=LENGTH):
-    """One raw word against the design i at dc."""
-    word_i, word_q = words.raw_words(samples.bits, start, length)
+def start_time(rows, limit=CM_LIMIT):
+    """First bit toggle after the last cycle with a common mode off vcm by more than limit."""
+    bad = np.flatnonzero(np.any(np.abs(rows.common_modes) > limit, axis=1))
+    first = bad[-1] + 1 if len(bad) else 0
+    toggles = np.flatnonzero(np.diff(rows.bits[first:]) != 0)
+    if not len(toggles):
+        if first >= len(rows):
+            raise ValueError(f"a common mode is more than {limit * 1e3:g} mV off vcm in the last cycle")
+        raise ValueError(f"the bit does not toggle after cycle {first}, where the common modes settled")
+    return rows.time[first + toggles[0] + 1]
+
+
+def tracking(samples, dc, start=0, length=LENGTH):
+    """The state-corrected word of the sensing position against the design i at dc."""
+    word_i, _ = words.corrected_words(samples.bits, samples.v2, start, length)
     i = words.normalized(word_i, length)
-    q = words.normalized(word_q, length)
     return {
-        "i": i,
-        "q": q,
-        "i_err_pct_fs": abs(i - design_i(dc)) / SPAN * 100.0,
+        "i_corrected": i,
+        "i_corrected_err_pct_fs": abs(i - design_i(dc)) / SPAN * 100.0,
     }
 
 
-def testmode(samples, start=STARTUP, length=LENGTH):
+def testmode(samples, start=0, length=LENGTH):
     """Two state-corrected words, test off then on, against the design step."""
     first, _ = words.corrected_words(samples.bits, samples.v2, start, length)
     second, _ = words.corrected_words(samples.bits, samples.v2, start + length, length)
@@ -95,7 +105,7 @@ def testmode(samples, start=STARTUP, length=LENGTH):
     }
 
 
-def function(samples, expected, ratio, ratio_words=(2, 1, 0), start=STARTUP, length=LENGTH):
+def function(samples, expected, ratio, ratio_words=(2, 1, 0), start=0, length=LENGTH):
     """Raw words of consecutive positions against their expected (i, q).
 
     The ratio (u1 - u2)/u3 is formed from the state-corrected words listed
@@ -192,12 +202,16 @@ def _environment_dc():
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m meas.figures")
-    parser.add_argument("figure", choices=("function", "tracking", "testmode"))
+    parser.add_argument("figure", choices=("function", "tracking", "testmode", "start"))
     parser.add_argument("rundir", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--file", default="samples.txt", help="sample file in RUNDIR")
-    parser.add_argument("--start", type=int, default=STARTUP, help="cycle of the first word")
+    parser.add_argument("--start-file", default="start.txt",
+                        help="file of common modes and bits from cycle 0 in RUNDIR")
+    parser.add_argument("--start", type=int, default=0, help="row of the first word in the sample file")
     parser.add_argument("--nsel", type=int, default=0, help="word length code, N = 8 + nsel")
+    parser.add_argument("--length", type=int,
+                        help="word length in cycles, a multiple of 4, in place of --nsel")
     parser.add_argument("--swing", type=_finite, help="bit column swing, default its largest value")
     parser.add_argument("--dc", type=_finite,
                         help="fraction of dC full scale; tracking needs it (or $SIGNOFF_DC), "
@@ -222,36 +236,27 @@ def main(argv=None):
         parser.error("no RUNDIR and no $SIGNOFF_DIR")
     if args.nsel < 0:
         parser.error("nsel is 0 to 7")
-    length = words.word_length(args.nsel)
+    if args.length is not None and (args.length < 4 or args.length % 4):
+        parser.error(f"a word of {args.length} cycles is not a whole number of carrier periods")
+    if args.start < 0:
+        parser.error("start is a row of the sample file, 0 or more")
+    if args.expect is not None and args.table is not None:
+        parser.error("function takes --expect or --table, not both")
+    length = words.word_length(args.nsel) if args.length is None else args.length
 
     try:
         dc = args.dc if args.dc is not None else _environment_dc()
-        if args.figure == "tracking":
-            if dc is None:
-                parser.error("tracking needs --dc or $SIGNOFF_DC")
-            count = args.start + length
-        elif args.figure == "testmode":
-            count = args.start + 2 * length + 2
-        else:
-            if args.expect is not None and args.table is not None:
-                parser.error("function takes --expect or --table, not both")
-            dc = FUNCTION_DC if dc is None else dc
-            if args.expect is not None:
-                expected = args.expect
-            elif args.table is not None:
-                expected = _expected_table(args.table)
-            else:
-                expected = function_words(dc, args.sign)
-            ratio = function_ratio(dc, args.sign) if args.ratio is None else complex(*args.ratio)
-            count = args.start + len(expected) * length + 2
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if args.figure == "tracking" and dc is None:
+        parser.error("tracking needs --dc or $SIGNOFF_DC")
 
-        samples = words.load_samples(args.rundir / args.file, min_cycles=count, swing=args.swing)
-        if args.figure == "tracking":
-            result = tracking(samples, dc, args.start, length)
-        elif args.figure == "testmode":
-            result = testmode(samples, args.start, length)
-        else:
-            result = function(samples, expected, ratio, tuple(args.ratio_words), args.start, length)
+    try:
+        result = {}
+        if args.figure != "start":
+            result = _word_figures(args, dc, length)
+        result["start_us"] = start_time(words.load_start(args.rundir / args.start_file)) * 1e6
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -259,6 +264,30 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.9g}")
     return 0
+
+
+def _word_figures(args, dc, length):
+    if args.figure == "tracking":
+        samples = words.load_samples(args.rundir / args.file, min_cycles=args.start + length + 2,
+                                     swing=args.swing)
+        return tracking(samples, dc, args.start, length)
+
+    if args.figure == "testmode":
+        samples = words.load_samples(args.rundir / args.file, min_cycles=args.start + 2 * length + 2,
+                                     swing=args.swing)
+        return testmode(samples, args.start, length)
+
+    dc = FUNCTION_DC if dc is None else dc
+    if args.expect is not None:
+        expected = args.expect
+    elif args.table is not None:
+        expected = _expected_table(args.table)
+    else:
+        expected = function_words(dc, args.sign)
+    ratio = function_ratio(dc, args.sign) if args.ratio is None else complex(*args.ratio)
+    samples = words.load_samples(args.rundir / args.file,
+                                 min_cycles=args.start + len(expected) * length + 2, swing=args.swing)
+    return function(samples, expected, ratio, tuple(args.ratio_words), args.start, length)
 
 
 if __name__ == "__main__":

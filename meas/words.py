@@ -146,3 +146,36 @@ def load_samples(path, min_cycles=1, swing=None):
     bits = (raw > limit / 2.0).astype(int)
     v1 = table[:, 3] if table.shape[1] == 4 else None
     return Samples(time, bits, table[:, 2], v1)
+
+
+class StartRows:
+    """One row per clock cycle: time, bit (0/1), and each OTA's output common mode
+    less vcm at the ends of ph1 and ph2."""
+
+    def __init__(self, time, bits, common_modes):
+        self.time = np.asarray(time, dtype=float)
+        self.bits = np.asarray(bits, dtype=int)
+        self.common_modes = np.asarray(common_modes, dtype=float)
+
+    def __len__(self):
+        return len(self.bits)
+
+
+def load_start(path, min_cycles=2):
+    """Read the start file of a whole-circuit deck.
+
+    Columns are time, bit (a fraction of vdd), then the common mode of OTA1 and
+    of OTA2 less vcm at the end of ph1, and the same at the end of ph2.
+    """
+    table = _numbers(path)
+    if table.shape[1] != 6:
+        raise SampleError(f"{path}: {table.shape[1]} columns, expected time bit cm1_ph1 cm2_ph1 cm1_ph2 cm2_ph2")
+
+    time = table[:, 0]
+    if len(time) > 1 and np.any(np.diff(time) <= 0.0):
+        raise SampleError(f"{path}: time does not increase from row to row")
+    if len(time) < min_cycles:
+        raise SampleError(f"{path}: {len(time)} cycles, at least {min_cycles} needed")
+
+    bits = (table[:, 1] > 0.5).astype(int)
+    return StartRows(time, bits, table[:, 2:])

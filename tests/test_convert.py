@@ -19,7 +19,7 @@ def test_outputs_of_a_function_run(tmp_path, capsys):
     folder = loop_samples(tmp_path, design)
     assert convert.main([str(folder)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["cycles"] == "1382"
+    assert printed["cycles"] == "1282"
     assert printed["words"] == "5"
     assert float(printed["fs_hz"]) == pytest.approx(2e6, rel=1e-9)
     assert "decimator_mismatches" not in printed
@@ -30,7 +30,7 @@ def test_outputs_of_a_function_run(tmp_path, capsys):
 
     table = np.loadtxt(folder / convert.WORDS, ndmin=2)
     assert table.shape == (5, 8)
-    assert np.array_equal(table[:, 1], 100 + 256 * np.arange(5))
+    assert np.array_equal(table[:, 1], 256 * np.arange(5))
     for row, (i, q) in zip(table, design):
         start = int(row[1])
         assert tuple(row[2:4]) == words.raw_words(samples.bits, start, 256)
@@ -87,8 +87,8 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     assert done.returncode != 0
     assert "not a number" in done.stderr
 
-    # one word needs 100 + 256 + 2 cycles
-    (folder / "samples.txt").write_text("".join(text.splitlines(True)[:357]))
+    # one word needs 256 + 2 cycles
+    (folder / "samples.txt").write_text("".join(text.splitlines(True)[:257]))
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert not (folder / convert.SPECTRUM).exists()

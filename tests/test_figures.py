@@ -36,10 +36,31 @@ def write_samples(folder, bits, v2, v1=None, name="samples.txt"):
     time = 1e-6 + 500e-9 * np.arange(len(bits))
     columns = [time, np.asarray(bits, dtype=float), v2] + ([] if v1 is None else [v1])
     np.savetxt(folder / name, np.column_stack(columns), fmt="%.12e")
+    if not (folder / "start.txt").exists():
+        write_start(folder)
     return folder
 
 
-def loop_samples(folder, table, start=100, length=256, extra=2):
+# OTA2 off by 80 mV at the end of ph2 up to cycle 5, the bit toggling every cycle
+START_US = 7 * 0.5 + 0.4
+
+
+def start_rows(count=40):
+    bits = (np.arange(count) + 1) % 2.0
+    common_modes = np.zeros((count, 4))
+    common_modes[:6, 3] = 0.08
+    return bits, common_modes
+
+
+def write_start(folder, bits=None, common_modes=None, name="start.txt"):
+    if bits is None:
+        bits, common_modes = start_rows()
+    time = 400e-9 + 500e-9 * np.arange(len(bits))
+    np.savetxt(folder / name, np.column_stack((time, bits, common_modes)), fmt="%.12e")
+    return folder
+
+
+def loop_samples(folder, table, start=0, length=256, extra=2):
     """Ideal loop run whose word k demodulates to table[k], x[m+1] for bit m."""
     n = np.arange(start + len(table) * length + extra)
     k = np.clip((n - start - 1) // length, 0, len(table) - 1)
@@ -68,62 +89,166 @@ def tracking_file(folder):
 
 def test_tracking_known_answer(tmp_path, capsys):
     folder = tracking_file(tmp_path)
-    code, values = run_main(capsys, "tracking", folder, "--dc", 1.0)
+    code, values = run_main(capsys, "tracking", folder, "--dc", 1.0, "--start", 100)
     assert code == 0
-    assert values["i"] == 0.375
-    assert values["q"] == -0.25
-    assert values["i_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
+    assert values["i_corrected"] == 0.375
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
+    assert values["start_us"] == pytest.approx(START_US, rel=1e-9)
 
-    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.375 / 0.70)
-    assert values["i_err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.375 / 0.70, "--start", 100)
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
 
     # the far end of the span reads the opposite sign
-    code, values = run_main(capsys, "tracking", folder, "--dc", 0.0)
-    assert values["i_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.0, "--start", 100)
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
 
-    # the word starts at cycle 100, not at the first row
-    code, values = run_main(capsys, "tracking", folder, "--dc", 1.0, "--start", 0)
-    assert values["i"] != 0.375
+    # the word starts at the given row, not at the first
+    code, values = run_main(capsys, "tracking", folder, "--dc", 1.0)
+    assert values["i_corrected"] != 0.375
+
+
+def test_tracking_corrects_the_word_ends(tmp_path, capsys):
+    folder = loop_samples(tmp_path, [(0.3, -0.1)])
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.3 / 0.70)
+    assert code == 0
+    assert values["i_corrected"] == pytest.approx(0.3, abs=1e-12)
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 - 0.3 / 0.70)
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.6 / 0.70 * 100, rel=1e-9)
+
+    # the raw word of the same bits misses 0.3 by its end terms
+    samples = figures.words.load_samples(folder / "samples.txt")
+    raw_i, _ = figures.words.raw_words(samples.bits, 0, 256)
+    assert abs(raw_i / 128 - 0.3) > 1e-3
+
+    # v2 read with the wrong sign moves the corrected word
+    table = np.loadtxt(folder / "samples.txt")
+    table[:, 2] *= -1
+    np.savetxt(folder / "samples.txt", table, fmt="%.12e")
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.3 / 0.70)
+    assert abs(values["i_corrected"] - 0.3) > 1e-3
 
 
 def test_tracking_takes_dc_from_the_run(tmp_path, capsys, monkeypatch):
     folder = tracking_file(tmp_path)
     monkeypatch.setenv("SIGNOFF_DC", "1.0")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code, values = run_main(capsys, "tracking")
+    code, values = run_main(capsys, "tracking", "--start", 100)
     assert code == 0
-    assert values["i_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
 
-    code, values = run_main(capsys, "tracking", folder, "--dc", 0.0)
-    assert values["i_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.0, "--start", 100)
+    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
 
     monkeypatch.setenv("SIGNOFF_DC", "half")
-    assert figures.main(["tracking"]) != 0
+    assert figures.main(["tracking", "--start", "100"]) != 0
 
 
 def test_tracking_needs_its_arguments(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DC", raising=False)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     folder = tracking_file(tmp_path)
-    with pytest.raises(SystemExit) as stop:
-        figures.main(["tracking", str(folder)])
-    assert stop.value.code != 0
-    with pytest.raises(SystemExit) as stop:
-        figures.main(["tracking", "--dc", "0.5"])
-    assert stop.value.code != 0
-    with pytest.raises(SystemExit) as stop:
-        figures.main(["tracking", str(folder), "--dc", "nan"])
-    assert stop.value.code != 0
+    for argv in (["tracking", str(folder)], ["tracking", "--dc", "0.5"],
+                 ["tracking", str(folder), "--dc", "nan"],
+                 ["tracking", str(folder), "--dc", "0.5", "--start", "-1"]):
+        with pytest.raises(SystemExit) as stop:
+            figures.main(argv)
+        assert stop.value.code != 0
     assert figures.main(["tracking", str(tmp_path / "absent"), "--dc", "0.5"]) != 0
-    assert figures.main(["tracking", str(folder), "--dc", "0.5", "--start", "200"]) != 0
+
+    # a word needs two rows past its end for the v2 terms
+    assert figures.main(["tracking", str(folder), "--dc", "0.5", "--start", "119"]) != 0
+    assert figures.main(["tracking", str(folder), "--dc", "0.5", "--start", "118"]) == 0
+
+
+# ----------------------------------------------------------------------
+# Start
+# ----------------------------------------------------------------------
+
+def test_start_known_answer(tmp_path, capsys):
+    folder = write_start(tmp_path)
+    code, values = run_main(capsys, "start", folder)
+    assert code == 0
+    assert values == {"start_us": pytest.approx(START_US, rel=1e-9)}
+
+    # within the limit is settled
+    bits, common_modes = start_rows()
+    common_modes[:6, 3] = 0.0499
+    write_start(tmp_path, bits, common_modes)
+    code, values = run_main(capsys, "start", folder)
+    assert values["start_us"] == pytest.approx(0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("column, value", [(0, 0.06), (1, -0.06), (2, -0.06), (3, 0.06)])
+def test_start_takes_the_worst_common_mode(tmp_path, capsys, column, value):
+    bits, common_modes = start_rows()
+    common_modes[14, column] = value
+    common_modes[14, 3 - column] = 0.02
+    write_start(tmp_path, bits, common_modes)
+    code, values = run_main(capsys, "start", tmp_path)
+    assert code == 0
+    assert values["start_us"] == pytest.approx(16 * 0.5 + 0.4, rel=1e-9)
+
+
+def test_start_needs_a_settled_toggling_loop(tmp_path, capsys):
+    bits, common_modes = start_rows()
+    common_modes[-1, 0] = 0.2
+    write_start(tmp_path, bits, common_modes)
+    assert figures.main(["start", str(tmp_path)]) != 0
+
+    # steady bits after the common modes settle, 0.2 of vdd reads 0
+    bits, common_modes = start_rows()
+    common_modes[:20, 0] = -0.1
+    bits[15:] = 0.0
+    bits[25] = 0.2
+    write_start(tmp_path, bits, common_modes)
+    assert figures.main(["start", str(tmp_path)]) != 0
+    bits[25] = 0.8
+    write_start(tmp_path, bits, common_modes)
+    code, values = run_main(capsys, "start", tmp_path)
+    assert values["start_us"] == pytest.approx(25 * 0.5 + 0.4, rel=1e-9)
+
+    # the toggle must come after the common modes settle
+    bits, common_modes = start_rows()
+    bits[:] = np.arange(len(bits)) % 2
+    bits[6:] = 1.0
+    bits[30] = 0.0
+    write_start(tmp_path, bits, common_modes)
+    code, values = run_main(capsys, "start", tmp_path)
+    assert values["start_us"] == pytest.approx(30 * 0.5 + 0.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "4e-7 1 0 0 0\n9e-7 0 0 0 0\n",
+    "4e-7 1 0 0 0 0\n9e-7 0 0 0 nan 0\n",
+    "4e-7 1 0 0 0 0\n4e-7 0 0 0 0 0\n",
+    "4e-7 1 0 0 0 0\n",
+])
+def test_start_garbled_files_fail(tmp_path, text):
+    (tmp_path / "start.txt").write_text(text)
+    assert figures.main(["start", str(tmp_path)]) != 0
+
+
+def test_every_figure_needs_the_start_file(tmp_path):
+    folder = tracking_file(tmp_path)
+    (folder / "start.txt").unlink()
+    assert figures.main(["tracking", str(folder), "--dc", "1", "--start", "100"]) != 0
+    assert figures.main(["start", str(folder)]) != 0
+    assert figures.main(["tracking", str(folder), "--dc", "1", "--start", "100",
+                         "--start-file", "other.txt"]) != 0
+    write_start(folder, name="other.txt")
+    assert figures.main(["tracking", str(folder), "--dc", "1", "--start", "100",
+                         "--start-file", "other.txt"]) == 0
 
 
 # ----------------------------------------------------------------------
 # Test mode
 # ----------------------------------------------------------------------
 
-def step_file(folder, step):
-    return loop_samples(folder, [(-0.35, 0.0891), (-0.35 + step, 0.0891)], extra=10)
+def step_file(folder, step, length=256):
+    return loop_samples(folder, [(-0.35, 0.0891), (-0.35 + step, 0.0891)], length=length, extra=10)
 
 
 @pytest.mark.parametrize("step, error", [
@@ -142,12 +267,37 @@ def test_testmode_known_answer(tmp_path, capsys, step, error):
     assert values["step_err_pct"] == pytest.approx(error, abs=1e-6)
 
 
+@pytest.mark.parametrize("step, error", [(0.175, 0.0), (0.0875, 50.0), (0.35, 100.0), (-0.175, 200.0)])
+def test_testmode_64_cycle_words(tmp_path, capsys, step, error):
+    folder = step_file(tmp_path, step, length=64)
+    code, values = run_main(capsys, "testmode", folder, "--length", 64)
+    assert code == 0
+    assert values["i_test_off"] == pytest.approx(-0.35, abs=1e-9)
+    assert values["step"] == pytest.approx(step, abs=1e-9)
+    assert values["step_err_pct"] == pytest.approx(error, abs=1e-6)
+    assert values["start_us"] == pytest.approx(START_US, rel=1e-9)
+
+    # read as 32-cycle words, the second word is still the first position
+    code, values = run_main(capsys, "testmode", folder, "--length", 32)
+    assert values["step"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_testmode_word_length_errors(tmp_path):
+    folder = step_file(tmp_path, 0.175, length=64)
+    assert figures.main(["testmode", str(folder)]) != 0
+    for length in ("62", "0", "-64"):
+        with pytest.raises(SystemExit) as stop:
+            figures.main(["testmode", str(folder), "--length", length])
+        assert stop.value.code != 0
+
+
 def test_testmode_needs_two_cycles_past_the_words(tmp_path):
     lines = (step_file(tmp_path, 0.175) / "samples.txt").read_text().splitlines()
-    (tmp_path / "cut.txt").write_text("\n".join(lines[:613]) + "\n")
+    (tmp_path / "cut.txt").write_text("\n".join(lines[:513]) + "\n")
     assert figures.main(["testmode", str(tmp_path), "--file", "cut.txt"]) != 0
-    (tmp_path / "cut.txt").write_text("\n".join(lines[:614]) + "\n")
+    (tmp_path / "cut.txt").write_text("\n".join(lines[:514]) + "\n")
     assert figures.main(["testmode", str(tmp_path), "--file", "cut.txt"]) == 0
+    assert figures.main(["testmode", str(tmp_path), "--file", "cut.txt", "--start", "1"]) != 0
 
 
 # ----------------------------------------------------------------------
@@ -225,7 +375,7 @@ def expect_args(table):
 
 def test_function_words_and_ratio(tmp_path, capsys):
     folder = function_file(tmp_path)
-    code, values = run_main(capsys, "function", folder, *expect_args(WORDS), "--ratio=0,1")
+    code, values = run_main(capsys, "function", folder, "--start", 100, *expect_args(WORDS), "--ratio=0,1")
     assert code == 0
     assert values["err_max_pct_fs"] == 0.0
     assert values["ratio_re"] == pytest.approx(0.0, abs=1e-12)
@@ -234,9 +384,9 @@ def test_function_words_and_ratio(tmp_path, capsys):
     assert values["v1_peak"] == 2.5
 
     # the worse of the real and imaginary errors, either way round
-    code, values = run_main(capsys, "function", folder, *expect_args(WORDS), "--ratio=0.01,1.02")
+    code, values = run_main(capsys, "function", folder, "--start", 100, *expect_args(WORDS), "--ratio=0.01,1.02")
     assert values["ratio_err_pct_fs"] == pytest.approx(2.0, abs=1e-9)
-    code, values = run_main(capsys, "function", folder, *expect_args(WORDS), "--ratio=-0.03,1.02")
+    code, values = run_main(capsys, "function", folder, "--start", 100, *expect_args(WORDS), "--ratio=-0.03,1.02")
     assert values["ratio_err_pct_fs"] == pytest.approx(3.0, abs=1e-9)
 
 
@@ -246,7 +396,7 @@ def test_function_picks_the_worst_in_either_order(tmp_path, capsys, first, secon
     table = [list(word) for word in WORDS]
     table[first[0]][first[1]] += 0.035
     table[second[0]][second[1]] -= 0.070
-    code, values = run_main(capsys, "function", folder, *expect_args(table))
+    code, values = run_main(capsys, "function", folder, "--start", 100, *expect_args(table))
     assert code == 0
     assert values["err_max_pct_fs"] == pytest.approx(10.0, abs=1e-9)
 
@@ -255,7 +405,7 @@ def test_function_table_file(tmp_path, capsys):
     folder = function_file(tmp_path)
     table = tmp_path / "expected.txt"
     table.write_text("# i q\n" + "".join(f"{i} {q}\n" for i, q in WORDS[:-1]) + "0.070 0\n")
-    code, values = run_main(capsys, "function", folder, "--table", table)
+    code, values = run_main(capsys, "function", folder, "--start", 100, "--table", table)
     assert code == 0
     assert values["err_max_pct_fs"] == pytest.approx(10.0, abs=1e-9)
 
@@ -287,10 +437,11 @@ def test_function_errors(tmp_path, capsys):
 
 def test_command_line_exit_codes(tmp_path):
     folder = tracking_file(tmp_path)
-    command = [sys.executable, "-m", "meas.figures", "tracking", str(folder), "--dc", "1"]
+    command = [sys.executable, "-m", "meas.figures", "tracking", str(folder), "--dc", "1", "--start", "100"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
-    assert "i_err_pct_fs = 3.57142857" in done.stdout
+    assert "i_corrected_err_pct_fs = 3.57142857" in done.stdout
+    assert "start_us = 3.9" in done.stdout
 
     (folder / "samples.txt").write_text("0 1 nan\n")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -309,4 +460,4 @@ def test_command_line_function(tmp_path):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["err_max_pct_fs", "v1_peak", "ratio_re", "ratio_im", "ratio_err_pct_fs"]
+    assert names == ["err_max_pct_fs", "v1_peak", "ratio_re", "ratio_im", "ratio_err_pct_fs", "start_us"]

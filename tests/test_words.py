@@ -163,3 +163,34 @@ def test_missing_and_short_files_raise(tmp_path):
     assert len(words.load_samples(path, min_cycles=50)) == 50
     with pytest.raises(words.SampleError):
         words.load_samples(path, min_cycles=51)
+
+
+def test_load_start_rows(tmp_path):
+    time = 400e-9 + np.arange(6) * 500e-9
+    bits = np.array([1.0, 1.4e-7, 0.49, 0.51, 1.0, 0.0])
+    common_modes = np.array([[-0.2, 0.1, 0.3, -0.4]] * 6) * np.arange(1, 7)[:, None]
+    path = write_rows(tmp_path / "start.txt", np.column_stack((time, bits, common_modes)))
+    rows = words.load_start(path)
+    assert len(rows) == 6
+    assert rows.bits.tolist() == [1, 0, 0, 1, 1, 0]
+    assert np.allclose(rows.time, time)
+    assert np.allclose(rows.common_modes[1], [-0.4, 0.2, 0.6, -0.8])
+
+    with pytest.raises(words.SampleError):
+        words.load_start(path, min_cycles=7)
+    with pytest.raises(words.SampleError):
+        words.load_start(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "4e-7 1 0 0 0\n9e-7 0 0 0 0\n",
+    "4e-7 1 0 0 0 0 0\n9e-7 0 0 0 0 0 0\n",
+    "4e-7 1 0 0 0 0\n9e-7 0 0 x 0 0\n",
+    "4e-7 1 0 0 0 0\n3e-7 0 0 0 0 0\n",
+])
+def test_garbled_start_files_raise(tmp_path, text):
+    path = tmp_path / "start.txt"
+    path.write_text(text)
+    with pytest.raises(words.SampleError):
+        words.load_start(path)
