@@ -14,22 +14,36 @@
 * position 1 at 75 % of dC full scale
 .param dc = 0.75
 
-* positions change in ph1 of cycles 357, 613, 869 and 1125, at the word
-* boundaries of the bit rows
-Vsel1 sel1_s 0 pwl(0 {vdd} 306.6u {vdd} 306.602u 0 434.6u 0 434.602u {vdd}
-+                  562.6u {vdd} 562.602u 0)
+* word timing in cycles
+* The wait is twice the slowest start of this deck, 4.9 us at tt and ff_hot
+* in 20 us runs at tt, ss_hot and ff_hot.
+.param wait_cycles = 20
+.param word_cycles = 256
+.csparam wait_cycles = {wait_cycles}
+.csparam row_count   = {wait_cycles + 5 * word_cycles + 2}
+.csparam t_stop      = {(wait_cycles + 5 * word_cycles + 2) * 500n + 200n}
+
+* Positions change in ph1 of the cycle after each word ends, because the
+* word of bits a to b holds the charge of cycles a + 1 to b + 1.
+.param t_sw1 = {(wait_cycles + 1 * word_cycles + 1) * 500n + 100n}
+.param t_sw2 = {(wait_cycles + 2 * word_cycles + 1) * 500n + 100n}
+.param t_sw3 = {(wait_cycles + 3 * word_cycles + 1) * 500n + 100n}
+.param t_sw4 = {(wait_cycles + 4 * word_cycles + 1) * 500n + 100n}
+
+Vsel1 sel1_s 0 pwl(0 {vdd} {t_sw2} {vdd} {t_sw2 + 2n} 0 {t_sw3} 0 {t_sw3 + 2n} {vdd}
++                  {t_sw4} {vdd} {t_sw4 + 2n} 0)
 Rsel1 sel1_s sel1 50
-Vsel0 sel0_s 0 pwl(0 {vdd} 178.6u {vdd} 178.602u 0 306.6u 0 306.602u {vdd}
-+                  434.6u {vdd} 434.602u 0)
+Vsel0 sel0_s 0 pwl(0 {vdd} {t_sw1} {vdd} {t_sw1 + 2n} 0 {t_sw2} 0 {t_sw2 + 2n} {vdd}
++                  {t_sw3} {vdd} {t_sw3 + 2n} 0)
 Rsel0 sel0_s sel0 50
-Vtest test_s 0 pwl(0 0 434.6u 0 434.602u {vdd} 562.6u {vdd} 562.602u 0)
+Vtest test_s 0 pwl(0 0 {t_sw3} 0 {t_sw3 + 2n} {vdd} {t_sw4} {vdd} {t_sw4 + 2n} 0)
 Rtest test_s test 50
 Vns2  nsel2 0 0
 Vns1  nsel1 0 0
 Vns0  nsel0 0 0
 
-* reset released in ph2 of cycle 100, so the first word bit is that of cycle 100
-Vrst  rst_s 0 pwl(0 0 50.40u 0 50.402u {vddd})
+* reset released in ph2 of the first word cycle, so its bit is the first in the word
+Vrst  rst_s 0 pwl(0 0 {wait_cycles * 500n + 400n} 0 {wait_cycles * 500n + 402n} {vddd})
 Rrst  rst_s rst_n 50
 
 XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
@@ -37,10 +51,17 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 
 .control
 set num_threads=1
-save vdd vddd xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
+save vdd vddd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
 + i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
 + q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-tran 2n 691.2u 0 10n uic
+tran 2n $&t_stop 0 10n uic
+
+* a run that stopped early writes no rows, so the post script finds no figure
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1n
+  echo "function run stopped at $&t_end s"
+  quit
+end
 
 * regular 2 ns grid for the sample rows
 linearize
@@ -72,22 +93,39 @@ while w <= 5
   let w = w + 1
 end
 
-* one row a cycle: v2 before the strobe, the bit after it, in units of Q_FS
+* one row a cycle
+* start.txt from cycle 0: time, bit, OTA1 and OTA2 common modes less vcm at
+* the ends of ph1 and ph2. samples.txt from the first word cycle: time, bit,
+* v2 before the strobe and v1, in units of Q_FS.
+let cm1 = 0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
+let cm2 = 0.5 * (v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
 let v2q = 1.25 * (v(xdut.v2p) - v(xdut.v2n))
 let v1q = 2.5 * (v(xdut.v1p) - v(xdut.v1n))
 let bitv = v(xdut.bit) / v(vdd)
 let k = 0
-while k < 1382
-  let n_v2 = floor((k * 500n + 246n) / 2n + 0.5)
+while k < row_count
+  let n_ph1 = floor((k * 500n + 246n) / 2n + 0.5)
   let n_bit = floor((k * 500n + 400n) / 2n + 0.5)
-  let t_k = time[n_v2]
+  let n_ph2 = floor((k * 500n + 496n) / 2n + 0.5)
+  let t_k = time[n_bit]
   let b_k = bitv[n_bit]
-  let v2_k = v2q[n_v2]
-  let v1_k = v1q[n_v2]
+  let a1_k = cm1[n_ph1]
+  let a2_k = cm2[n_ph1]
+  let c1_k = cm1[n_ph2]
+  let c2_k = cm2[n_ph2]
   if k = 0
-    echo "$&t_k $&b_k $&v2_k $&v1_k" > samples.txt
+    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" > start.txt
   else
-    echo "$&t_k $&b_k $&v2_k $&v1_k" >> samples.txt
+    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" >> start.txt
+  end
+  let t_v2 = time[n_ph1]
+  let v2_k = v2q[n_ph1]
+  let v1_k = v1q[n_ph1]
+  if k = wait_cycles
+    echo "$&t_v2 $&b_k $&v2_k $&v1_k" > samples.txt
+  end
+  if k > wait_cycles
+    echo "$&t_v2 $&b_k $&v2_k $&v1_k" >> samples.txt
   end
   let k = k + 1
 end

@@ -1,7 +1,7 @@
 * supply power of the running modulator
 
 * ----------------------------------------------------------------------
-* power.sp  vdd and vddd power over 64 cycles after start-up
+* power.sp  vdd and vddd power over 20 cycles after the wait
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
 .include $ROOT/spice/inmux.spice
@@ -9,11 +9,21 @@
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/elebpsd.spice
 .include $ROOT/benches/decimator.spice
-
 .param supply_start = 1
 
 * position 1 at mid-scale, N = 8
 .param dc = 0.5
+
+* window in cycles
+* The wait is twice the slowest start of this deck, 3.4 us at tt and ff_hot
+* in 20 us runs, rounded up to whole carrier periods. The ss_hot run stopped
+* at 0.26 us and gave none.
+.param wait_cycles = 16
+.param power_cycles = 20
+.csparam row_count = {wait_cycles + power_cycles}
+.csparam t_from    = {wait_cycles * 500n}
+.csparam t_stop    = {(wait_cycles + power_cycles) * 500n}
+
 Vsel1 sel1_s 0 0
 Rsel1 sel1_s sel1 50
 Vsel0 sel0_s 0 {vdd}
@@ -23,7 +33,7 @@ Rtest test_s test 50
 Vns2  nsel2 0 0
 Vns1  nsel1 0 0
 Vns0  nsel0 0 0
-Vrst  rst_s 0 pwl(0 0 50.40u 0 50.402u {vddd})
+Vrst  rst_s 0 pwl(0 0 {wait_cycles * 500n + 400n} 0 {wait_cycles * 500n + 402n} {vddd})
 Rrst  rst_s rst_n 50
 
 XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
@@ -31,14 +41,23 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 
 .control
 set num_threads=1
-save vdd_src vddd_src i(Vvdd) i(Vvddd)
-tran 2n 82u 0 10n uic
+save vdd_src vddd_src i(Vvdd) i(Vvddd) vdd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit
+tran 2n $&t_stop 0 10n uic
+
+* a run that stopped early writes no rows, so the post script finds no start figure
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1n
+  echo "power run stopped at $&t_end s"
+  quit
+end
+
+* average over the time points of the run, before the grid below
 let p_vdd  = -v(vdd_src) * i(Vvdd)
 let p_vddd = -v(vddd_src) * i(Vvddd)
 let p_avg = -1
 let pd_avg = -1
-meas tran p_avg  avg p_vdd  from=50u to=82u
-meas tran pd_avg avg p_vddd from=50u to=82u
+meas tran p_avg  avg p_vdd  from=$&t_from to=$&t_stop
+meas tran pd_avg avg p_vddd from=$&t_from to=$&t_stop
 if p_avg > 0
   if pd_avg > 0
     let p_vdd_mw  = p_avg * 1e3
@@ -48,6 +67,33 @@ if p_avg > 0
     echo "vddd_mw = $&p_vddd_mw"
     echo "total_mw = $&p_total_mw"
   end
+end
+
+* regular 2 ns grid for the start rows
+linearize
+
+* one row a cycle from cycle 0: time, bit, OTA1 and OTA2 common modes less
+* vcm at the ends of ph1 and ph2
+let cm1 = 0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
+let cm2 = 0.5 * (v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
+let bitv = v(xdut.bit) / v(vdd)
+let k = 0
+while k < row_count
+  let n_ph1 = floor((k * 500n + 246n) / 2n + 0.5)
+  let n_bit = floor((k * 500n + 400n) / 2n + 0.5)
+  let n_ph2 = floor((k * 500n + 496n) / 2n + 0.5)
+  let t_k = time[n_bit]
+  let b_k = bitv[n_bit]
+  let a1_k = cm1[n_ph1]
+  let a2_k = cm2[n_ph1]
+  let c1_k = cm1[n_ph2]
+  let c2_k = cm2[n_ph2]
+  if k = 0
+    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" > start.txt
+  else
+    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" >> start.txt
+  end
+  let k = k + 1
 end
 .endc
 .end

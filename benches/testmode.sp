@@ -14,21 +14,29 @@
 * sensing branch at mid-scale, unselected
 .param dc = 0.5
 
-* position 2, N = 8
-* test rises in ph1 of cycle 357, so the word of cycles 356 to 611 holds
-* only charge taken with C_test in.
+* word timing in cycles
+* The wait is twice the slowest start of this deck, 6.4 us at tt in 20 us
+* runs at tt, ss_hot and ff_hot, rounded up to whole carrier periods.
+.param wait_cycles = 28
+.param word_cycles = 64
+.csparam wait_cycles = {wait_cycles}
+.csparam row_count   = {wait_cycles + 2 * word_cycles + 2}
+.csparam t_stop      = {(wait_cycles + 2 * word_cycles + 2) * 500n + 200n}
+
+* position 2
+* Test rises in ph1 of the cycle after the first word ends, because the
+* word of bits a to b holds the charge of cycles a + 1 to b + 1.
 Vsel1 sel1_s 0 {vdd}
 Rsel1 sel1_s sel1 50
 Vsel0 sel0_s 0 0
 Rsel0 sel0_s sel0 50
-Vtest test_s 0 pwl(0 0 178.6u 0 178.602u {vdd})
+Vtest test_s 0 pwl(0 0 {(wait_cycles + word_cycles + 1) * 500n + 100n} 0
++                      {(wait_cycles + word_cycles + 1) * 500n + 102n} {vdd})
 Rtest test_s test 50
 Vns2  nsel2 0 0
 Vns1  nsel1 0 0
 Vns0  nsel0 0 0
-
-* reset released in ph2 of cycle 100, so the first word bit is that of cycle 100
-Vrst  rst_s 0 pwl(0 0 50.40u 0 50.402u {vddd})
+Vrst  rst_s 0 pwl(0 0 {wait_cycles * 500n + 400n} 0 {wait_cycles * 500n + 402n} {vddd})
 Rrst  rst_s rst_n 50
 
 XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
@@ -36,28 +44,52 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 
 .control
 set num_threads=1
-save vdd vddd xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
-tran 2n 307.2u 0 10n uic
+save vdd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit
+tran 2n $&t_stop 0 10n uic
+
+* a run that stopped early writes no rows, so the post script finds no figure
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1n
+  echo "testmode run stopped at $&t_end s"
+  quit
+end
 
 * regular 2 ns grid for the sample rows
 linearize
 
-* one row a cycle: v2 before the strobe, the bit after it, in units of Q_FS
+* one row a cycle
+* start.txt from cycle 0: time, bit, OTA1 and OTA2 common modes less vcm at
+* the ends of ph1 and ph2. samples.txt from the first word cycle: time, bit,
+* v2 before the strobe and v1, in units of Q_FS.
+let cm1 = 0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
+let cm2 = 0.5 * (v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
 let v2q = 1.25 * (v(xdut.v2p) - v(xdut.v2n))
 let v1q = 2.5 * (v(xdut.v1p) - v(xdut.v1n))
 let bitv = v(xdut.bit) / v(vdd)
 let k = 0
-while k < 614
-  let n_v2 = floor((k * 500n + 246n) / 2n + 0.5)
+while k < row_count
+  let n_ph1 = floor((k * 500n + 246n) / 2n + 0.5)
   let n_bit = floor((k * 500n + 400n) / 2n + 0.5)
-  let t_k = time[n_v2]
+  let n_ph2 = floor((k * 500n + 496n) / 2n + 0.5)
+  let t_k = time[n_bit]
   let b_k = bitv[n_bit]
-  let v2_k = v2q[n_v2]
-  let v1_k = v1q[n_v2]
+  let a1_k = cm1[n_ph1]
+  let a2_k = cm2[n_ph1]
+  let c1_k = cm1[n_ph2]
+  let c2_k = cm2[n_ph2]
   if k = 0
-    echo "$&t_k $&b_k $&v2_k $&v1_k" > samples.txt
+    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" > start.txt
   else
-    echo "$&t_k $&b_k $&v2_k $&v1_k" >> samples.txt
+    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" >> start.txt
+  end
+  let t_v2 = time[n_ph1]
+  let v2_k = v2q[n_ph1]
+  let v1_k = v1q[n_ph1]
+  if k = wait_cycles
+    echo "$&t_v2 $&b_k $&v2_k $&v1_k" > samples.txt
+  end
+  if k > wait_cycles
+    echo "$&t_v2 $&b_k $&v2_k $&v1_k" >> samples.txt
   end
   let k = k + 1
 end
