@@ -15,9 +15,11 @@
 .param dc = 0.75
 
 * word timing in cycles
-* The wait is twice the slowest start of this deck, 4.9 us at tt and ff_hot
-* in 20 us runs at tt, ss_hot and ff_hot.
-.param wait_cycles = 20
+* The wait is that of the tracking deck, 7.9 us at ss_hot twice. The starts
+* of this deck (4.9 us at most at tt, ss_hot and ff_hot) move by a few
+* microseconds between runs of the same circuit, and here the margin costs
+* only 2 % of the run.
+.param wait_cycles = 32
 .param word_cycles = 256
 .csparam wait_cycles = {wait_cycles}
 .csparam row_count   = {wait_cycles + 5 * word_cycles + 2}

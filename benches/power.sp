@@ -15,10 +15,10 @@
 .param dc = 0.5
 
 * window in cycles
-* The wait is twice the slowest start of this deck, 3.4 us at tt and ff_hot
-* in 20 us runs, rounded up to whole carrier periods. The ss_hot run stopped
-* at 0.26 us and gave none.
-.param wait_cycles = 16
+* The wait is twice the slowest start of this deck, 5.9 us in the full run at
+* tt, rounded up to whole carrier periods. The ss_hot run stopped at 0.26 us
+* and gave none.
+.param wait_cycles = 24
 .param power_cycles = 20
 .csparam row_count = {wait_cycles + power_cycles}
 .csparam t_from    = {wait_cycles * 500n}
