@@ -8,7 +8,6 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 CONFIGS  := $(wildcard signoff/*.toml)
 PACKAGES := numpy scipy matplotlib pytest
-CPU_START_US ?= 10
 
 # The sign-off post scripts call python3, so the environment's comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -76,9 +75,10 @@ long: venv netlist rtl
 	tail -n 3 build/long/function.log build/long/tracking.log build/long/testmode.log; \
 	test $$rf -eq 0 -a $$rt -eq 0 -a $$rm -eq 0
 
-# Newton iterations of 16 us after the wait at three corners, side by side
+# Newton iterations of the tracking deck over 16 us after its wait, at
+# three corners side by side
 cpu: venv netlist rtl
-	$(PYTHON) -m meas.cpu --start-us $(CPU_START_US) --out build/cpu
+	$(PYTHON) -m meas.cpu --out build/cpu
 
 clean:
 	rm -rf build

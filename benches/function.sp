@@ -57,6 +57,7 @@ save vdd vddd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
 + i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
 + q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 tran 2n $&t_stop 0 10n uic
+rusage all
 
 * a run that stopped early writes no rows, so the post script finds no figure
 let t_end = time[length(time) - 1]

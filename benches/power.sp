@@ -43,6 +43,7 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 set num_threads=1
 save vdd_src vddd_src i(Vvdd) i(Vvddd) vdd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit
 tran 2n $&t_stop 0 10n uic
+rusage all
 
 * a run that stopped early writes no rows, so the post script finds no start figure
 let t_end = time[length(time) - 1]

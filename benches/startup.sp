@@ -31,6 +31,7 @@ save vcm bs xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 * 2 ns step ceiling: below about 1 V of supply the signals are slow enough for
 * 5 ns steps, and a latch that regenerates inside one of them stops the run
 tran 2n 60u 0 2n uic
+rusage all
 
 * regular 2 ns grid for the settled samples; a run that stopped early
 * leaves the samples out of range, so it gives no figure

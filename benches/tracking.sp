@@ -47,6 +47,7 @@ set num_threads=1
 save vdd vddd vcm dc_level xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
 + i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
 tran 2n $&t_stop 0 10n uic
+rusage all
 
 * a run that stopped early writes no rows, so the post script finds no figure
 let t_end = time[length(time) - 1]

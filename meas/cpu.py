@@ -29,6 +29,18 @@ class CountError(ValueError):
 # Deck and netlist
 # ======================================================================
 
+WAIT = re.compile(r"^\.param\s+wait_cycles\s*=\s*(\d+)\s*$", re.MULTILINE)
+CYCLE_US = 0.5
+
+
+def wait_us(text):
+    """The deck's start-up wait in microseconds, from its wait_cycles parameter."""
+    found = WAIT.findall(text)
+    if len(found) != 1:
+        raise CountError(f"expected one '.param wait_cycles = N' line, found {len(found)}")
+    return int(found[0]) * CYCLE_US
+
+
 def cut_deck(text, stop_us):
     """The deck's transient stopped at stop_us, with the counts printed after it."""
     matches = list(TRAN.finditer(text))
@@ -190,15 +202,17 @@ def report(results, start_us, window_us=WINDOW_US):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.cpu")
-    parser.add_argument("--start-us", type=float, required=True, help="start of the window, the deck's wait")
+    parser.add_argument("--start-us", type=float, help="start of the window, default the deck's wait")
     parser.add_argument("--out", type=Path, default=Path("build/cpu"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     args = parser.parse_args(argv)
     if "tt" not in args.corners:
         parser.error("the corners must include tt")
-    if args.start_us <= 0:
-        parser.error("--start-us must be positive")
     try:
+        if args.start_us is None:
+            args.start_us = wait_us((Path.cwd() / DECK).read_text())
+        if args.start_us <= 0:
+            parser.error("--start-us must be positive")
         results = measure(os.getcwd(), args.out, args.start_us, args.corners)
     except (OSError, CountError) as error:
         print(f"error: {error}", file=sys.stderr)

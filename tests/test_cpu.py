@@ -120,3 +120,11 @@ def test_spread_against_tt_in_both_orders():
     assert cpu.spread({"tt": slow, "ss_cold": fast})["ss_cold"] == pytest.approx(-100.0 / 11.0)
     with pytest.raises(cpu.CountError):
         cpu.spread({"ss_cold": slow})
+
+
+def test_wait_is_read_from_the_deck_in_cycles():
+    assert cpu.wait_us(".param dc = 0.75\n.param wait_cycles = 32\n") == pytest.approx(16.0)
+    with pytest.raises(cpu.CountError):
+        cpu.wait_us(".param wait = 32\n")
+    with pytest.raises(cpu.CountError):
+        cpu.wait_us(".param wait_cycles = 32\n.param wait_cycles = 40\n")
