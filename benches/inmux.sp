@@ -38,7 +38,7 @@ Ixin   0  xin  0
 * ======================================================================
 * device under test
 * ======================================================================
-XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
+XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 +      vcms vcm vdd vss inmux
 

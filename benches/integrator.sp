@@ -89,7 +89,7 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 * ======================================================================
 * Integrator 1
 * ======================================================================
-XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
+XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n q qb vrefp vrefn vcm nbias pbias ncas pcas
 +      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1

@@ -5,7 +5,7 @@
 + ibias sel1 sel0 test bs bsclk
 
 * clock phases and bias
-XCLK clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
+XCLK clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS ibias nbias pbias ncas pcas vdd vss bias
 
 * input stage
@@ -17,8 +17,8 @@ XI1 sum v1p v1n v2p v2n q qb vrefp vrefn vcm nbias pbias ncas pcas ph1 ph1b ph2 
 + ph1e ph1eb vdd vss int1
 XI2 v1p v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph2e ph2eb vdd vss int2
 
-* quantiser, strobed at the fall of ph1
-XCMP v2p v2n ph1b bit bitb vdd vss comparator
+* quantiser, strobed with the rise of ph1b
+XCMP v2p v2n strobe bit bitb vdd vss comparator
 
 * the bit is held one cycle before it reaches the DAC
 XREG bit ph1 ph1b ph2 ph2b q qb vdd vss bitreg

@@ -18,7 +18,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M0 l=0.6u w=4u ng=2 m=1 model=sg13_
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=strobe}
+C {lab_pin.sym} -20 0 0 0 {name=l4 lab=clk}
 T {tail, on while ph1 is low} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=xp}
@@ -56,23 +56,23 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} 920 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l30 lab=op}
 C {lab_pin.sym} 920 200 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 880 200 0 0 {name=l32 lab=strobe}
+C {lab_pin.sym} 880 200 0 0 {name=l32 lab=clk}
 T {precharge outputs and drains} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l34 lab=on}
 C {lab_pin.sym} 20 400 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l36 lab=strobe}
+C {lab_pin.sym} -20 400 0 0 {name=l36 lab=clk}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 320 430 0 1 {name=l38 lab=xp}
 C {lab_pin.sym} 320 400 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 280 400 0 0 {name=l40 lab=strobe}
+C {lab_pin.sym} 280 400 0 0 {name=l40 lab=clk}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 620 430 0 1 {name=l42 lab=xn}
 C {lab_pin.sym} 620 400 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 580 400 0 0 {name=l44 lab=strobe}
+C {lab_pin.sym} 580 400 0 0 {name=l44 lab=clk}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=MNBP l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l45 lab=opb}
 C {lab_pin.sym} 920 430 0 1 {name=l46 lab=vss}
@@ -147,24 +147,3 @@ C {lab_pin.sym} 300 1230 0 1 {name=l98 lab=vss}
 C {capa.sym} 600 1200 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire-load estimate"}
 C {lab_pin.sym} 600 1170 0 1 {name=l99 lab=qb}
 C {lab_pin.sym} 600 1230 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MNK1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l101 lab=strobeb}
-C {lab_pin.sym} 20 1430 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} -20 1400 0 0 {name=l104 lab=clk}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=MPK1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 320 1430 0 1 {name=l106 lab=strobeb}
-C {lab_pin.sym} 320 1400 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 280 1400 0 0 {name=l108 lab=clk}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MNK2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l109 lab=strobe}
-C {lab_pin.sym} 620 1430 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 620 1400 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 580 1400 0 0 {name=l112 lab=strobeb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=MPK2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1370 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 920 1430 0 1 {name=l114 lab=strobe}
-C {lab_pin.sym} 920 1400 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 880 1400 0 0 {name=l116 lab=strobeb}
-T {local strobe, sharp whatever the ph1b line load} 680 1380 0 0 0.2 0.2 {}
