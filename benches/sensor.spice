@@ -58,6 +58,15 @@ Ribias vdd ibias 10meg
 Vclk   clk_src   0  pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_src   clk   50
 
+* Step marks 4 ns to 18 ns after every clock edge, where the delay ramps of
+* the clock generator cross their gate thresholds. Each corner of these
+* unconnected pulses is a breakpoint, so the step there stays below 2 ns
+* instead of growing on the quiet ramp into a Newton failure (ss_cold).
+Vmark1 mark1 0 pulse(0 1m 4n 2n 2n 2n 250n)
+Rmark1 mark1 0 1meg
+Vmark2 mark2 0 pulse(0 1m 12n 2n 2n 2n 250n)
+Rmark2 mark2 0 1meg
+
 * The excitation ramps with the supplies, as its driver would, because a
 * sine applied to an unpowered chip forward-biases the pin switches through
 * the sensor capacitors. ngspice pastes a braced expression into a B-source
