@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist rtl logic test signoff check convert long cpu clean
+.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust clean
 
 all: netlist rtl
 
@@ -57,28 +57,23 @@ check: test signoff
 
 # whole-circuit conversion at tt: bitstream, words and spectrum
 convert: venv netlist rtl
-	signoff sim benches/long.toml tracking_long --corner tt --at dc=0.75 --samples 0 \
+	signoff sim signoff/elebpsd.toml tracking --corner tt --at dc=0.75 --samples 0 \
 	  --out build/convert/run
 	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
 
-# the whole-circuit runs that do not fit CI, at tt, three at a time
+# the function run, which does not fit CI, at tt
 long: venv netlist rtl
-	@mkdir -p build/long
-	signoff sim benches/long.toml function_long --corner tt --samples 0 \
-	  --out build/long/function > build/long/function.log 2>&1 & f=$$!; \
-	signoff sim benches/long.toml tracking_long --corner tt --at dc=0.75 --samples 0 \
-	  --out build/long/tracking > build/long/tracking.log 2>&1 & t=$$!; \
-	signoff sim benches/long.toml testmode_long --corner tt --samples 0 \
-	  --out build/long/testmode > build/long/testmode.log 2>&1 & m=$$!; \
-	wait $$f; rf=$$?; wait $$t; rt=$$?; wait $$m; rm=$$?; \
-	tail -n 3 build/long/function.log build/long/tracking.log build/long/testmode.log; \
-	test $$rf -eq 0 -a $$rt -eq 0 -a $$rm -eq 0
+	signoff sim benches/long.toml function --corner tt --samples 0 --out build/long/function
 
 # Newton iterations of the tracking deck over 16 us after its wait, at
 # three corners side by side
 cpu: venv netlist rtl
 	$(PYTHON) -m meas.cpu --out build/cpu
+
+# every whole-circuit deck at ss_cold from three excitation phases
+robust: venv netlist rtl
+	benches/robust.sh ss_cold build/robust 25 115 205
 
 clean:
 	rm -rf build

@@ -58,10 +58,13 @@ Ribias vdd ibias 10meg
 Vclk   clk_src   0  pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_src   clk   50
 
-* Step marks 4 ns to 18 ns after every clock edge, where the delay ramps of
-* the clock generator cross their gate thresholds. Each corner of these
-* unconnected pulses is a breakpoint, so the step there stays below 2 ns
-* instead of growing on the quiet ramp into a Newton failure (ss_cold).
+* Step marks on every clock edge, 0.5 ns apart on the 2 ns clock ramp and
+* 2 ns apart from 4 ns to 18 ns after it, where the delay ramps of the clock
+* generator cross their gate thresholds. Each corner of these unconnected
+* pulses is a breakpoint, so the step cannot grow across the start of a
+* logic transition into a Newton failure, which stopped the decks at ss_cold.
+Vmark0 mark0 0 pulse(0 1m 0.5n 0.5n 0.5n 0.5n 250n)
+Rmark0 mark0 0 1meg
 Vmark1 mark1 0 pulse(0 1m 4n 2n 2n 2n 250n)
 Rmark1 mark1 0 1meg
 Vmark2 mark2 0 pulse(0 1m 12n 2n 2n 2n 250n)

@@ -47,7 +47,7 @@ been made.
    * - R4
      - the test-mode run at N = 10 was too long for CI
      - serious
-     - state-corrected N = 8 words, 306 us
+     - state-corrected words, since R9 revised two of 64 cycles (79.2 us)
      - testmode bench; CPU table of the README
    * - R5
      - loop-coefficient tolerance was off by two
@@ -70,10 +70,15 @@ been made.
      - full-rail gates at least 0.6 um (NMOS) and 0.5 um (PMOS)
      - SOA run at ff_hot (not built yet)
    * - R9
-     - words started before the start-up allowance had passed
-     - note
-     - words start after 100 cycles
-     - startup bench
+     - words started before the start-up allowance had passed; revised,
+       100 cycles of wait added 50 us to every whole-circuit run while the
+       decks start in 3 us to 8 us
+     - moderate
+     - words start after twice the slowest start that the same deck shows
+       at any corner (tracking and function 32 cycles, testmode 28, power
+       24); the test-mode step uses state-corrected 64-cycle words
+     - every whole-circuit deck prints its start (start_us) at every
+       corner in CI; startup bench
    * - R10
      - a separate sensor overloads the loop at the MIM corner
      - serious
@@ -111,15 +116,54 @@ been made.
      - 0.25 pF dummy on xin in position 2
      - inmux bench
    * - R17
-     - CI time did not close
-     - moderate
-     - 1.3 s of CPU per simulated microsecond as the ceiling
-     - CPU table of the README (the ceiling is missed, see section 2)
+     - CI time did not close; revised, the ceiling was set in seconds and
+       nine times too low (2,940 Newton iterations per us on the first cut)
+     - serious
+     - the cost is counted: at most 546,000 device evaluations per
+       simulated us at tt over 16 us after the wait, fewer transitions per
+       clock edge, every run as short as its row allows
+     - ``make cpu`` (817,000 at tt, above the goal after three attempts,
+       so the function run is left to ``make long``); CI wall time and
+       counts in the README
    * - R18
      - dead band at the mid-scale null
      - moderate
      - ratio points around each corner's null
      - model bench (not built yet)
+   * - R19
+     - four mismatch samples of a raw N = 8 word print the same figures,
+       and the sampled row is refused
+     - serious
+     - the tracking deck also prints the state-corrected i of its word
+       (i_corrected), an analog figure
+     - i_tracking_mismatch in CI
+   * - R20
+     - a fault on the model reran the agreement runs, 20 to 40 minutes of
+       CI
+     - serious
+     - model_agreement reads a command bench of its own (agreement)
+     - agreement bench (not built yet)
+   * - R21
+     - a timed allowance passes on one host and times out on another
+     - serious
+     - each bench's minutes are its iteration count x 3.8 ms x 1.25; the
+       function run stays in CI only at 1,500 iterations per us or fewer
+     - the allowances in ``signoff/elebpsd.toml`` against the counts in
+       the README
+   * - R22
+     - the counted goal missed what CI pays for
+     - moderate
+     - device evaluations (iterations x PSP instances) over 16 us after
+       the wait, as the difference of two runs, ss_cold and ff_hot within
+       5 % of tt
+     - ``make cpu``
+   * - R23
+     - testmode_step reads met on the schematic while its row says
+       extracted
+     - note
+     - none in the rows; signoff labels the figure as schematic, and the
+       README says schematic until the resonator is drawn
+     - the report's view column
 
 2. Faults found while building
 ------------------------------
@@ -216,3 +260,29 @@ first netlists, with the fix that was made.
        at tt (three attempts recorded in the note "CPU time of the
        whole modulator")
      - CPU table of the README
+   * - the delay ramps of the clock generator and the 2 ns clock ramp let
+       the step grow to 0.7 ns to 1.6 ns before a gate began to switch, and
+       the Newton attempt across the start of the transition failed at
+       ss_cold (tracking deck at 2.26 us and 19.26 us, test-mode deck at
+       1.01 us, startup deck at 23.26 us)
+     - serious
+     - a clock generator whose phase cores share one delay node and whose
+       main phases follow their early phase (58 transistors), and step
+       marks of the bench: breakpoints 0.5 ns apart on every clock ramp and
+       2 ns apart from 4 ns to 18 ns after it, which cost 6.3 % of the
+       iterations
+     - ``make robust`` (every whole-circuit deck at ss_cold from three
+       excitation phases), ``make cpu`` at ss_cold, every corner in CI
+   * - the dummies of the swtg cells cancel charge that bottom-plate
+       sampling already makes a fixed offset, while they are 56 of the 338
+       transistors evaluated at every iteration
+     - minor
+     - swtg is a plain transmission gate; the xin switches of the input
+       stage keep their dummies
+     - integrator bench (settled levels -1.0198 V and +0.7858 V against
+       -1.0198 V and +0.7871 V with the dummies)
+   * - the DAC gated each reference device with a NAND of the phase and
+       the bit, one more transition after every phase edge
+     - minor
+     - bit device and phase device in series for each reference
+     - DAC cell bench at tt and ss_cold

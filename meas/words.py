@@ -117,6 +117,15 @@ def _numbers(path):
     return np.array(rows)
 
 
+def _rising_time(path, table, min_cycles):
+    time = table[:, 0]
+    if len(time) > 1 and np.any(np.diff(time) <= 0.0):
+        raise SampleError(f"{path}: time does not increase from row to row")
+    if len(time) < min_cycles:
+        raise SampleError(f"{path}: {len(time)} cycles, at least {min_cycles} needed")
+    return time
+
+
 def load_samples(path, min_cycles=1, swing=None):
     """Read a sample file as written by wrdata.
 
@@ -135,11 +144,7 @@ def load_samples(path, min_cycles=1, swing=None):
     elif columns not in (3, 4):
         raise SampleError(f"{path}: {columns} columns, expected time bit v2 [v1] or their wrdata pairs")
 
-    time = table[:, 0]
-    if len(time) > 1 and np.any(np.diff(time) <= 0.0):
-        raise SampleError(f"{path}: time does not increase from row to row")
-    if len(time) < min_cycles:
-        raise SampleError(f"{path}: {len(time)} cycles, at least {min_cycles} needed")
+    time = _rising_time(path, table, min_cycles)
 
     raw = table[:, 1]
     limit = max(1.0, raw.max()) if swing is None else swing
@@ -171,11 +176,7 @@ def load_start(path, min_cycles=2):
     if table.shape[1] != 6:
         raise SampleError(f"{path}: {table.shape[1]} columns, expected time bit cm1_ph1 cm2_ph1 cm1_ph2 cm2_ph2")
 
-    time = table[:, 0]
-    if len(time) > 1 and np.any(np.diff(time) <= 0.0):
-        raise SampleError(f"{path}: time does not increase from row to row")
-    if len(time) < min_cycles:
-        raise SampleError(f"{path}: {len(time)} cycles, at least {min_cycles} needed")
+    time = _rising_time(path, table, min_cycles)
 
     bits = (table[:, 1] > 0.5).astype(int)
     return StartRows(time, bits, table[:, 2:])
