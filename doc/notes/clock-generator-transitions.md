@@ -79,12 +79,15 @@ linear and the truncation error does not see it coming. The attempt across
 the switching of the NOR cores then fails. A weak inverter after the RC ramp
 moves the hazard and does not remove it, so the delay node needs a shape
 whose curvature grows before the cores switch, or a delay without a ramp into
-a gate.
+a gate. The bench now places breakpoints where these
+ramps cross their thresholds (see the note on CPU time, "Step marks for
+ss_cold"), and with them every whole-circuit deck runs to its end at
+ss_cold.
 
 ## 4. Newton iterations
 
-The counts are from the tracking deck cut to 16 us at dc = 0.75
-(/work/scratch/tools/window.sh, schematic view), as total iterations with
+The counts are from the tracking deck cut to 16 us at dc = 0.75, run from
+t = 0 with `signoff sim` (schematic view), as total iterations with
 accepted and rejected time points.
 
 | design | tt | ss_cold | ff_hot |
