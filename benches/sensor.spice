@@ -70,6 +70,12 @@ Rmark1 mark1 0 1meg
 Vmark2 mark2 0 pulse(0 1m 12n 2n 2n 2n 250n)
 Rmark2 mark2 0 1meg
 
+* Step marks 2 ns apart over the first 3 us, while the OTAs leave the state
+* that uic gives them. An 8 ns step across an OTA output reaching its rail
+* stopped a mismatch sample at tt 0.13 us into the run.
+Vmarks marks 0 pulse(0 1m 0 2n 2n 2n 6n 500)
+Rmarks marks 0 1meg
+
 * The excitation ramps with the supplies, as its driver would, because a
 * sine applied to an unpowered chip forward-biases the pin switches through
 * the sensor capacitors. ngspice pastes a braced expression into a B-source

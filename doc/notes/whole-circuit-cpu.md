@@ -141,3 +141,11 @@ first order, so the step stays short where the transitions begin. The marks
 of the delay window cost 6.3 % of the iterations at tt (46,237 against
 43,480 in 16 us), and the ss_cold windows at dc = 0.25, 0.5 and 0.75 then
 ran to their ends (46,913, 46,256 and 45,473 iterations).
+
+The first clean-clone CI run with these marks stopped two of the four
+mismatch samples of the tracking deck at tt 0.13 us into the run. A copy of
+one sample that saves every node shows an 8 ns step across the output of
+OTA1 reaching its rail while the amplifiers leave the state that `uic`
+gives them. A fourth mark source now places breakpoints 2 ns apart over the
+first 3 us of every whole-circuit run, and 20 us copies of the four samples
+then ran to their ends (70,931 to 72,138 iterations).
