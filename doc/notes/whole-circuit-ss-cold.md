@@ -25,10 +25,11 @@ run reached its end is recorded.
 | tracking, dc = 0.75 | to the end | to the end | to the end | 424,206 to 427,059 |
 | testmode | to the end | to the end | to the end | 229,825 to 230,238 |
 | power | to the end | to the end | to the end | 63,867 to 64,141 |
-| startup | to the end | to the end | RESULT_STARTUP_205 | 204,825 to 205,023 |
-| function | RESULT_FUNCTION_25 | RESULT_FUNCTION_115 | RESULT_FUNCTION_205 | FUNCTION_COUNTS |
+| startup | to the end | to the end | not finished | 204,825 to 205,023 |
+| function | not finished | not finished | not finished | |
 
-At 25 degrees the tracking deck gave raw-word errors of 0.45 %, 0 % and
+The runs marked not finished were still running when this note was
+written. At 25 degrees the tracking deck gave raw-word errors of 0.45 %, 0 % and
 0.45 % of full scale, the test-mode step 0.1740 (0.55 %), startup 14.0 us
 and power 2.573 mW, the same as the ss_cold runs of the CI.
 
