@@ -62,7 +62,8 @@ tracking deck started within 2.9 us to 7.9 us (7.9 us at ss_hot and ff_hot
 at dc = 0.75, and in two of the four mismatch samples at tt), within the
 16 us wait, and the test-mode deck within 2.9 us to 6.4 us (tt), within its
 14 us wait. The power deck, which runs at tt only, started at 3.4 us, and
-its ss_cold runs of `make robust` at 2.9 us.
+its ss_cold runs of `make robust` at 2.9 us to 5.9 us over the three
+excitation phases, within its 12 us wait.
 
 ## Full runs at tt
 
