@@ -68,7 +68,9 @@ excitation phases, within its 12 us wait.
 ## Full runs at tt
 
 The table gives the figures of the full decks at tt (`signoff sim` with
-longer allowances). The raw word read from the bits of `samples.txt` equals
+longer allowances), made on the circuit of db35d3e, before the clock
+generator, DAC and switch changes that followed.
+The raw word read from the bits of `samples.txt` equals
 the decimator word (I = 22, Q = 26), so the state-corrected i belongs to the
 same word. The power deck ran with its first wait and again with the
 present one.
