@@ -47,7 +47,7 @@ T {ph1 rises one RC after clk rises} 1280 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l19 lab=r1}
 C {lab_pin.sym} 1500 30 0 1 {name=l20 lab=vss}
-T {non-overlap 6.1 to 9.1 ns over corners} 1580 -20 0 0 0.2 0.2 {}
+T {non-overlap 6.3 to 9.3 ns over corners} 1580 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5e-6 l=155u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l21 lab=ckb}
 C {lab_pin.sym} 0 230 0 1 {name=l22 lab=r2}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1220 770 0 1 {name=l105 lab=ph1b}
 C {lab_pin.sym} 1220 830 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1180 800 0 0 {name=l108 lab=n1}
-T {0.8 pF in under 0.5 ns at ss_hot} 1280 780 0 0 0.2 0.2 {}
+T {0.8 pF in 0.5 to 0.8 ns over corners} 1280 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MPB1 l=0.5u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1520 830 0 1 {name=l110 lab=ph1b}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1220 1570 0 1 {name=l201 lab=ph2b}
 C {lab_pin.sym} 1220 1630 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 1220 1600 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1180 1600 0 0 {name=l204 lab=n2}
-T {0.8 pF in under 0.5 ns at ss_hot} 1280 1580 0 0 0.2 0.2 {}
+T {0.8 pF in 0.5 to 0.8 ns over corners} 1280 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1600 0 0 {name=MPB2 l=0.5u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 1520 1630 0 1 {name=l206 lab=ph2b}
