@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ckb}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=clk}
-T {weak, so the step shrinks before the gates behind it switch; P 1.6u balances the falls} 80 -20 0 0 0.2 0.2 {}
+T {weak input stage; P 1.6u balances the falls} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPIN l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=ckb}
