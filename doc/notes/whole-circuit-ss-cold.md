@@ -30,8 +30,13 @@ run reached its end is recorded.
 
 The runs marked not finished were still running when this note was
 written. At 25 degrees the tracking deck gave raw-word errors of 0.45 %, 0 % and
-0.45 % of full scale, the test-mode step 0.1740 (0.55 %), startup 14.0 us
-and power 2.573 mW, the same as the ss_cold runs of the CI.
+0.45 % of full scale, the test-mode step 0.1740 (0.55 %) and startup
+14.0 us, as the ss_cold runs of the CI did, and power 2.573 mW (power runs
+at tt only in CI). The function deck at 25 degrees gave (u1 - u2)/u3 =
+0.1944 + j 0.8238, which follows the tracking sensor's dC at the cap
+corner of ss_cold (1.1 times 0.75), and a worst raw-word error of 10.7 %
+against the words of the typical corner, which the function row, judged at
+tt alone, does not use.
 
 The first clean-clone CI run with these decks then stopped two of the four
 mismatch samples of the tracking deck at tt, 0.13 us into the run, which
