@@ -26,7 +26,7 @@ run reached its end is recorded.
 | testmode | to the end | to the end | to the end | 229,825 to 230,238 |
 | power | to the end | to the end | to the end | 63,867 to 64,141 |
 | startup | to the end | to the end | to the end | 204,825 to 205,658 |
-| function | to the end | not finished | not finished | 1,903,501 at 25 deg |
+| function | to the end | to the end | not finished | 1,898,890 to 1,903,501 |
 
 The runs marked not finished were still running when this note was
 written. At 25 degrees the tracking deck gave raw-word errors of 0.45 %, 0 % and
