@@ -81,8 +81,8 @@ moves the hazard and does not remove it, so the delay node needs a shape
 whose curvature grows before the cores switch, or a delay without a ramp into
 a gate. The bench now places breakpoints where these
 ramps cross their thresholds (see the note on CPU time, "Step marks for
-ss_cold"), and with them the tracking, test-mode, power and startup decks
-have run to their ends at ss_cold (see the note on the whole-circuit decks
+ss_cold"), and with them every whole-circuit deck has run to its end at
+ss_cold from three excitation phases (see the note on the whole-circuit decks
 at ss_cold).
 
 ## 4. Newton iterations

@@ -26,10 +26,9 @@ run reached its end is recorded.
 | testmode | to the end | to the end | to the end | 229,825 to 230,238 |
 | power | to the end | to the end | to the end | 63,867 to 64,141 |
 | startup | to the end | to the end | to the end | 204,825 to 205,658 |
-| function | to the end | to the end | not finished | 1,898,890 to 1,903,501 |
+| function | to the end | to the end | to the end | 1,898,890 to 1,903,501 |
 
-The runs marked not finished were still running when this note was
-written. At 25 degrees the tracking deck gave raw-word errors of 0.45 %, 0 % and
+Every run reached its end. At 25 degrees the tracking deck gave raw-word errors of 0.45 %, 0 % and
 0.45 % of full scale, the test-mode step 0.1740 (0.55 %) and startup
 14.0 us, as the ss_cold runs of the CI did, and power 2.573 mW (power runs
 at tt only in CI). The function deck at 25 degrees gave (u1 - u2)/u3 =
