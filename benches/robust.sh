@@ -81,7 +81,8 @@ status=0
     elif grep -q 'run stopped at' "$log"; then
       result="stopped early"
       status=1
-    elif ! grep -Eq '^[a-z_0-9]+ = [-0-9.e+]+$' "$log"; then
+    elif ! cat "$log" "$(dirname "$log")/post.log" 2>/dev/null \
+        | grep -Eq '^[a-z_0-9]+ = [-0-9.e+]+$'; then
       result="no figure"
       status=1
     else

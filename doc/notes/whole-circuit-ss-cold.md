@@ -14,7 +14,12 @@ ss_cold with the bench excitation started at 25 degrees (the decks' own
 phase) and at 115 and 205 degrees, and the tracking deck at dc = 0.25, 0.5
 and 0.75 for each phase. The runs below were made with the decks of commit
 5532df5 (schematic), which have the step marks on the clock edges but not
-yet those of the first 3 us. At the other phases the charge moves out of
+yet those of the first 3 us. That run of `benches/robust.sh`
+launched every run but did not write its table, because the script was
+edited while it ran, and its configuration had no post scripts yet. The
+table below was written afterwards from the same run logs by the table
+section of the present script, with the post scripts of the test-mode and
+function decks run on the saved samples. At the other phases the charge moves out of
 I, so their word figures say nothing about the rows, and only whether a
 run reached its end is recorded.
 
