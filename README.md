@@ -162,5 +162,7 @@ allowance that `signoff/elebpsd.toml` gives it (iterations x 3.8 ms x
 | function (`make long`, tt) | 657.2 us | 1,932,459 | 3131 s | outside CI |
 
 The CI run on a clean clone of 6fa164d took 2263 s of wall time on 8 cores
-and ended in SIGNOFF OPEN (exit 0). The rows still open are listed in
+and ended in SIGNOFF OPEN (exit 0). A later one on b7ac320, whose changes
+since are documents, reason texts and labels, took 2185 s with the same
+figures. The rows still open are listed in
 `signoff/pending`.
