@@ -4,6 +4,7 @@
 * function.sp  positions 3, 2, 1, 2 with test, and 0
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_tracking.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice

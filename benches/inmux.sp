@@ -13,6 +13,7 @@
 .param dc = 0.5
 .param supply_start = 1
 .include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_tracking.spice
 
 .param psel0 = 0
 .param psel1 = 0
@@ -122,6 +123,33 @@ foreach pos 0 1 2 3
 end
 
 * ======================================================================
+* resistor position with the unselected sensing branch at both ends
+* ======================================================================
+let z3re = vector(2)
+let z3im = vector(2)
+let okend = vector(2) * 0
+alterparam psel0 = 1
+alterparam psel1 = 1
+foreach end 0 1
+  alterparam dc = $end
+  reset
+  save vsum#branch
+  tran 1n 4u
+  meas tran q4 integ i(vsum) from=2.25u to=2.5u > /dev/null
+  meas tran q5 integ i(vsum) from=2.75u to=3.0u > /dev/null
+  meas tran q6 integ i(vsum) from=3.25u to=3.5u > /dev/null
+  meas tran q7 integ i(vsum) from=3.75u to=4.0u > /dev/null
+  if abs(q4) + abs(q5) + abs(q6) + abs(q7) gt 0
+    let okend[$end] = 1
+    let z3re[$end] = (q4 - q6) / 2
+    let z3im[$end] = (q7 - q5) / 2
+  else
+    echo "inmux: resistor position with dc = $end has no charge"
+  end
+  destroy all
+end
+
+* ======================================================================
 * figures
 * ======================================================================
 
@@ -157,6 +185,16 @@ if okpos[1] & okpos[2] & okpos[3] & bmag gt 0
   echo "ratio_im = $&ratioim"
 else
   echo "inmux: ratio invalid"
+end
+
+* u3 against the unselected sensing branch, in % of the resistor word
+if okpos[3] & okend[0] & okend[1] & bmag gt 0
+  let dre = z3re[1] - z3re[0]
+  let dim = z3im[1] - z3im[0]
+  let u3move = sqrt((dre * dre + dim * dim) / bmag) * 100
+  echo "u3_change_pct_fs = $&u3move"
+else
+  echo "inmux: u3 change invalid"
 end
 .endc
 .end

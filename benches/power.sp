@@ -4,6 +4,7 @@
 * power.sp  vdd and vddd power over 20 cycles after the wait
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_tracking.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice

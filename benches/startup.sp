@@ -4,6 +4,7 @@
 * startup.sp  output common modes and bitstream after the supply ramp
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_tracking.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice

@@ -4,6 +4,7 @@
 * testmode.sp  state-corrected words with test off, then on
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_tracking.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice

@@ -4,6 +4,7 @@
 * tracking.sp  one raw N = 8 word at the sensing position
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_tracking.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice

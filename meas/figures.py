@@ -39,6 +39,12 @@ def design_i(dc):
     return SPAN * (dc - 0.5)
 
 
+def fixed_design_i(dc, scale):
+    """i of the fixed sensor when the chip's MIM is scale times nominal."""
+    # i = 0.70 (C_N + dc dC_FS - s C_off) / (s dC_FS), C_off and C_dac both scaled
+    return SPAN * (C_NOMINAL + dc * DC_FULL - scale * C_OFFSET) / (scale * DC_FULL)
+
+
 def branch_word(capacitance, conductance, sign=1):
     """(i, q) of a branch net of C_off, capacitance in I and conductance in Q."""
     # i = 0.70 C / dC_FS,  q = 0.70 s G / (w dC_FS)
@@ -89,6 +95,22 @@ def tracking(samples, dc, start=0, length=LENGTH):
     return {
         "i_corrected": i,
         "i_corrected_err_pct_fs": abs(i - design_i(dc)) / SPAN * 100.0,
+    }
+
+
+def fixed_sensor(samples, dc, scale, start=0, length=LENGTH):
+    """The state-corrected word of the fixed sensor against its design i, and the peak of v1."""
+    if not 0.5 <= scale <= 1.5:
+        raise ValueError(f"MIM scale {scale:g} is not near 1")
+    word_i, _ = words.corrected_words(samples.bits, samples.v2, start, length)
+    i = words.normalized(word_i, length)
+    expected = fixed_design_i(dc, scale)
+    v1 = samples.v1_estimate()[start:start + length + 2]
+    return {
+        "i_fixed": i,
+        "i_design": expected,
+        "i_err_pct_fs": abs(i - expected) / SPAN * 100.0,
+        "v1_peak": float(np.nanmax(np.abs(v1))),
     }
 
 
@@ -189,6 +211,16 @@ def _expected_table(path):
     return rows
 
 
+def _scale(path):
+    text = path.read_text().split()
+    if len(text) != 1:
+        raise ValueError(f"{path}: expected one number, found {len(text)} fields")
+    try:
+        return _finite(text[0])
+    except argparse.ArgumentTypeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
 def _environment_dc():
     # signoff passes an at= parameter as SIGNOFF_<NAME> to a post script
     for name in ("SIGNOFF_DC", "SIGNOFF_dc"):
@@ -202,10 +234,12 @@ def _environment_dc():
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m meas.figures")
-    parser.add_argument("figure", choices=("function", "tracking", "testmode", "start"))
+    parser.add_argument("figure", choices=("function", "tracking", "fixed", "testmode", "start"))
     parser.add_argument("rundir", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--file", default="samples.txt", help="sample file in RUNDIR")
+    parser.add_argument("--scale-file", default="scale.txt",
+                        help="fixed: file in RUNDIR holding the corner's MIM scale")
     parser.add_argument("--start-file", default="start.txt",
                         help="file of common modes and bits from cycle 0 in RUNDIR")
     parser.add_argument("--start", type=int, default=0, help="row of the first word in the sample file")
@@ -249,8 +283,8 @@ def main(argv=None):
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if args.figure == "tracking" and dc is None:
-        parser.error("tracking needs --dc or $SIGNOFF_DC")
+    if args.figure in ("tracking", "fixed") and dc is None:
+        parser.error(f"{args.figure} needs --dc or $SIGNOFF_DC")
 
     try:
         result = {}
@@ -271,6 +305,11 @@ def _word_figures(args, dc, length):
         samples = words.load_samples(args.rundir / args.file, min_cycles=args.start + length + 2,
                                      swing=args.swing)
         return tracking(samples, dc, args.start, length)
+
+    if args.figure == "fixed":
+        samples = words.load_samples(args.rundir / args.file, min_cycles=args.start + length + 2,
+                                     swing=args.swing)
+        return fixed_sensor(samples, dc, _scale(args.rundir / args.scale_file), args.start, length)
 
     if args.figure == "testmode":
         samples = words.load_samples(args.rundir / args.file, min_cycles=args.start + 2 * length + 2,

@@ -81,18 +81,21 @@ XMPF1  xoff  offb  xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
 XMNF2  xoff  offb  vcms  vss sg13_hv_nmos w=6u   l=0.6u ng=2
 XMPF2  xoff  off   vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 
-* C_eq and the position 2 dummy, bottoms on vcm
+* C_eq and the half-scale dummy, bottoms on vcm
 * Both return to vcm, as the xin reset does, so the ripple that the
 * unselected branches leave on vcms reaches no capacitor switched onto xin.
+* The dummy joins xin whenever sel0 is low, in position 2 for the missing
+* half of dC and in position 0, where it stands in for the pad and pin
+* switches that no branch brings (0.33 pF at tt).
 XCEQ   xeq   xhalf vcm   cap_eq
 XMNE1  xeq   offb  xin   vss sg13_hv_nmos w=12u  l=0.6u ng=4  ; as XMNF1, so C_xin does not step with position
 XMPE1  xeq   off   xin   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
 XMNE2  xeq   off   vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
 XMPE2  xeq   offb  vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
-XMNH1  xhalf pos2  xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2
-XMPH1  xhalf pos2b xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
-XMNH2  xhalf pos2b vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
-XMPH2  xhalf pos2  vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNH1  xhalf sel0b xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPH1  xhalf sel0  xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMNH2  xhalf sel0  vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMPH2  xhalf sel0b vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 
 * C_test, top on xtst, bottom on excp
 XCTST  xtst  excp  cap_test

@@ -282,6 +282,62 @@ def test_testmode_64_cycle_words(tmp_path, capsys, step, error):
     assert values["step"] == pytest.approx(0.0, abs=1e-9)
 
 
+# ----------------------------------------------------------------------
+# Fixed sensor
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("dc, scale, expected", [
+    (0.5, 1.0, 0.0),
+    (1.0, 1.0, 0.35),
+    (1.0, 0.9, 0.70 * 0.475 / 0.45),
+    (0.0, 1.1, -0.70 * 0.475 / 0.55),
+])
+def test_fixed_design_equation(dc, scale, expected):
+    assert figures.fixed_design_i(dc, scale) == pytest.approx(expected, rel=1e-12)
+
+
+def fixed_file(folder, i, scale):
+    loop_samples(folder, [(i, 0.02)], length=64)
+    (folder / "scale.txt").write_text(f"{scale}\n")
+    return folder
+
+
+def test_fixed_known_answer(tmp_path, capsys):
+    expected = figures.fixed_design_i(1.0, 0.9)
+    folder = fixed_file(tmp_path, expected, 0.9)
+    code, values = run_main(capsys, "fixed", folder, "--dc", 1.0, "--length", 64)
+    assert code == 0
+    assert values["i_fixed"] == pytest.approx(expected, abs=1e-8)
+    assert values["i_err_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+    v1 = np.loadtxt(folder / "samples.txt")[:66, 3]
+    assert values["v1_peak"] == pytest.approx(np.max(np.abs(v1)), rel=1e-8)
+
+    # the other MIM corner, or the tracking equation, misses by far
+    (folder / "scale.txt").write_text("1.1\n")
+    code, values = run_main(capsys, "fixed", folder, "--dc", 1.0, "--length", 64)
+    error = abs(expected - figures.fixed_design_i(1.0, 1.1)) / 0.70 * 100
+    assert values["i_err_pct_fs"] == pytest.approx(error, rel=1e-9)
+    assert error > 50
+
+
+def test_fixed_sign_of_dc(tmp_path, capsys):
+    folder = fixed_file(tmp_path, figures.fixed_design_i(0.0, 1.1), 1.1)
+    code, values = run_main(capsys, "fixed", folder, "--dc", 0.0, "--length", 64)
+    assert values["i_err_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+    code, values = run_main(capsys, "fixed", folder, "--dc", 1.0, "--length", 64)
+    assert values["i_err_pct_fs"] > 50
+
+
+@pytest.mark.parametrize("text", [None, "", "0.9 1.1\n", "x\n", "inf\n", "9\n"])
+def test_fixed_needs_a_scale(tmp_path, text):
+    folder = fixed_file(tmp_path, 0.35, 1.0)
+    if text is None:
+        (folder / "scale.txt").unlink()
+    else:
+        (folder / "scale.txt").write_text(text)
+    assert figures.main(["fixed", str(folder), "--dc", "1", "--length", "64"]) != 0
+
+
 def test_testmode_word_length_errors(tmp_path):
     folder = step_file(tmp_path, 0.175, length=64)
     assert figures.main(["testmode", str(folder)]) != 0

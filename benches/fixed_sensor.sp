@@ -1,0 +1,62 @@
+* state-corrected I of the fixed sensor at the MIM corners
+
+* ----------------------------------------------------------------------
+* fixed_sensor.sp  sensing position with a separate sensor chip
+* ----------------------------------------------------------------------
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/sensor_fixed.spice
+.include $ROOT/spice/inmux.spice
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/elebpsd.spice
+.include $ROOT/benches/decimator.spice
+.param supply_start = 1
+
+* word timing in cycles
+* The wait is that of the tracking deck, whose sensor has the same
+* capacitance at tt; the post script checks the start of this run against it.
+.param wait_cycles = 32
+.param word_cycles = 64
+.csparam wait_cycles = {wait_cycles}
+.csparam row_count   = {wait_cycles + word_cycles + 2}
+.csparam t_stop      = {(wait_cycles + word_cycles + 2) * 500n + 200n}
+
+* MIM scale of the corner, from the kit's area capacitance
+.csparam mim_scale   = {cap_carea / 1.5e-15}
+
+* position 1, test off
+Vsel1 sel1_s 0 0
+Rsel1 sel1_s sel1 50
+Vsel0 sel0_s 0 {vdd}
+Rsel0 sel0_s sel0 50
+Vtest test_s 0 0
+Rtest test_s test 50
+Vns2  nsel2 0 0
+Vns1  nsel1 0 0
+Vns0  nsel0 0 0
+Vrst  rst_s 0 pwl(0 0 {wait_cycles * 500n + 400n} 0 {wait_cycles * 500n + 402n} {vddd})
+Rrst  rst_s rst_n 50
+
+XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
++ sel1 sel0 test bs bsclk elebpsd
+
+.control
+set num_threads=1
+save vdd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit
+tran 2n $&t_stop 0 10n uic
+rusage all
+
+* a run that stopped early writes no rows, so the post script finds no figure
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1n
+  echo "fixed_sensor run stopped at $&t_end s"
+  quit
+end
+echo "mim_scale = $&mim_scale"
+echo "$&mim_scale" > scale.txt
+
+* regular 2 ns grid for the sample rows
+linearize
+source $ROOT/benches/rows.control
+.endc
+.end
