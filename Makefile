@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust clean
+.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust clean layout
 
 all: netlist rtl
 
@@ -37,6 +37,18 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@
 
+# drawn cells: the OTA, drawn by layout/ota.tcl with the kit's generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1 \
+	  || { tail -n 20 build/layout/ota.log; exit 1; }
+	@grep '^ota:' build/layout/ota.log
+	@test -s $@
+
 # decimator for d_cosim
 rtl: build/rtl/iq_decimator.vvp
 
@@ -48,7 +60,7 @@ build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 test: venv logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlist rtl
+signoff: venv netlist rtl layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
 	done
