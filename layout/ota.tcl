@@ -12,9 +12,11 @@
 # strip at its foot, its source/drain tracks (Metal3) below the units and its
 # gate tracks (Metal3) above them; Metal2 stubs join the units' own Metal2
 # stripes and gate pads to their tracks.  Every net has one Metal4 trunk in
-# a column right of the rows; the tracks run to it, and the MIM capacitors,
-# in a column right of the trunks, reach it with Metal5 (bottom plate) and
-# TopMetal1 (top plate) tabs.  The ports are labelled on their trunks.
+# a column right of the rows, from its lowest to its highest track; the
+# tracks run to it, and the MIM capacitors, in a column right of the trunks,
+# reach it with Metal5 (bottom plate) and TopMetal1 (top plate) tabs.  The
+# ports are labelled on their trunks.  No device size differs from
+# xschem/ota.sch: every finger count divides into the units.
 # ----------------------------------------------------------------------------
 
 set out build/layout
@@ -38,10 +40,11 @@ proc rect {layer x1 y1 x2 y2} {
 set ports {inp inn outp outn vcm cmo cmi nbias pbias ncas pcas ph1 ph1b ph2 ph2b vdd vss}
 set inner {tail tailc foldn foldp botn botp sp_t sp_b sn_t sn_b}
 set nets [concat $ports $inner]
-# The nets that carry the bias currents get wide tracks and trunks and via
-# arrays at their junctions (0.8 and 1.0 um: about 1 mA/um in Metal3/4 holds
-# the 0.55 mA of OTA1 at 125 C); the others are 0.3 um.
-set heavy {vdd vss tail tailc foldn foldp outp outn botn botp}
+# The nets that carry the tail and folding currents get wide tracks and
+# trunks and via arrays at their junctions (0.8 and 1.0 um, taken at about
+# 1 mA/um in Metal3/4 for the 0.55 mA of OTA1 at 125 C); the others, the
+# cascode branches included, are 0.3 um.
+set heavy {vdd vss tail tailc foldn foldp}
 proc trw {n} { global heavy; if {[lsearch $heavy $n] >= 0} { return 0.8 } { return 0.3 } }
 proc tkw {n} { global heavy; if {[lsearch $heavy $n] >= 0} { return 1.0 } { return 0.3 } }
 set tracks {}                 ;# {net y x1} of every Metal3 track, run to the trunk later
@@ -306,15 +309,19 @@ foreach t $tracks {
               [expr {$xtr($n) + $hk - 0.05}] [expr {$y + $hw - 0.05}]
 }
 
-# trunks over the whole height, labelled at the top as ports
-set yb0 -0.5
+# trunks from their lowest to their highest track or tab, a port labelled
+# at the top end of its trunk
+foreach t $tracks { lappend span([lindex $t 0]) [lindex $t 1] }
+foreach t $ycaps { lappend span([lindex $t 0]) [lindex $t 1] }
 set k 1
 foreach n $nets {
     set hk [expr {[tkw $n] / 2.0}]
-    rect metal4 [expr {$xtr($n) - $hk}] $yb0 [expr {$xtr($n) + $hk}] [expr {$ytop + 1.0}]
+    set ys [lsort -real $span($n)]
+    set y1 [expr {[lindex $ys end] + 1.0}]
+    rect metal4 [expr {$xtr($n) - $hk}] [expr {[lindex $ys 0] - 1.0}] [expr {$xtr($n) + $hk}] $y1
     if {[lsearch $ports $n] >= 0} {
-        box values [g [expr {$xtr($n) - $hk}]] [g [expr {$ytop + 0.5}]] \
-                   [g [expr {$xtr($n) + $hk}]] [g [expr {$ytop + 1.0}]]
+        box values [g [expr {$xtr($n) - $hk}]] [g [expr {$y1 - 0.5}]] \
+                   [g [expr {$xtr($n) + $hk}]] [g $y1]
         label $n FreeSans 0.2 0 0 0 c metal4
         port make $k
         incr k
