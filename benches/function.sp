@@ -97,41 +97,6 @@ while w <= 5
   let w = w + 1
 end
 
-* one row a cycle
-* start.txt from cycle 0: time, bit, OTA1 and OTA2 common modes less vcm at
-* the ends of ph1 and ph2. samples.txt from the first word cycle: time, bit,
-* v2 before the strobe and v1, in units of Q_FS.
-let cm1 = 0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
-let cm2 = 0.5 * (v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
-let v2q = 1.25 * (v(xdut.v2p) - v(xdut.v2n))
-let v1q = 2.5 * (v(xdut.v1p) - v(xdut.v1n))
-let bitv = v(xdut.bit) / v(vdd)
-let k = 0
-while k < row_count
-  let n_ph1 = floor((k * 500n + 246n) / 2n + 0.5)
-  let n_bit = floor((k * 500n + 400n) / 2n + 0.5)
-  let n_ph2 = floor((k * 500n + 496n) / 2n + 0.5)
-  let t_k = time[n_bit]
-  let b_k = bitv[n_bit]
-  let a1_k = cm1[n_ph1]
-  let a2_k = cm2[n_ph1]
-  let c1_k = cm1[n_ph2]
-  let c2_k = cm2[n_ph2]
-  if k = 0
-    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" > start.txt
-  else
-    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" >> start.txt
-  end
-  let t_v2 = time[n_ph1]
-  let v2_k = v2q[n_ph1]
-  let v1_k = v1q[n_ph1]
-  if k = wait_cycles
-    echo "$&t_v2 $&b_k $&v2_k $&v1_k" > samples.txt
-  end
-  if k > wait_cycles
-    echo "$&t_v2 $&b_k $&v2_k $&v1_k" >> samples.txt
-  end
-  let k = k + 1
-end
+source $ROOT/benches/rows.control
 .endc
 .end
