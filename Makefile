@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# Makefile  netlists, decimator build, tests and sign-off
+# Makefile  netlists, layouts, decimator build, tests and sign-off
 # ----------------------------------------------------------------------------
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV     := build/venv
@@ -16,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust clean
+.PHONY: all venv netlist layout rtl logic test signoff check convert long cpu robust clean
 
 all: netlist rtl
 
@@ -37,6 +38,18 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@
 
+# drawn capacitor arrays
+CAP_LAYOUTS := build/layout/caps_int1.gds build/layout/caps_int2.gds build/layout/cap_test.gds
+
+layout: $(CAP_LAYOUTS)
+
+# The old GDS is removed first, because Magic exits 0 after a script error.
+$(CAP_LAYOUTS): build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
 # decimator for d_cosim
 rtl: build/rtl/iq_decimator.vvp
 
@@ -48,7 +61,7 @@ build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 test: venv logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlist rtl
+signoff: venv netlist rtl layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
 	done

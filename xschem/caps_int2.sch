@@ -56,7 +56,7 @@ C {lab_pin.sym} 960 30 0 0 {name=l10b lab=i2n_bot}
 C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=C11 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l11a lab=i2n_top}
 C {lab_pin.sym} 1020 30 0 0 {name=l11b lab=i2n_bot}
-T {edge dummies} 1200 -120 0 0 0.25 0.25 {}
+T {ring dummies, 18 units} 1200 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C12 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l12a lab=vss}
 C {lab_pin.sym} 1200 30 0 0 {name=l12b lab=vss}
@@ -69,5 +69,47 @@ C {lab_pin.sym} 1320 30 0 0 {name=l14b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1380 0 0 0 {name=C15 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 0 {name=l15a lab=vss}
 C {lab_pin.sym} 1380 30 0 0 {name=l15b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=C16 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -30 0 0 {name=l16a lab=vss}
+C {lab_pin.sym} 1440 30 0 0 {name=l16b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C17 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l17a lab=vss}
+C {lab_pin.sym} 1500 30 0 0 {name=l17b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C18 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 -30 0 0 {name=l18a lab=vss}
+C {lab_pin.sym} 1560 30 0 0 {name=l18b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1620 0 0 0 {name=C19 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l19a lab=vss}
+C {lab_pin.sym} 1620 30 0 0 {name=l19b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=C20 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 150 0 0 {name=l20a lab=vss}
+C {lab_pin.sym} 1200 210 0 0 {name=l20b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 180 0 0 {name=C21 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 150 0 0 {name=l21a lab=vss}
+C {lab_pin.sym} 1260 210 0 0 {name=l21b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1320 180 0 0 {name=C22 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 150 0 0 {name=l22a lab=vss}
+C {lab_pin.sym} 1320 210 0 0 {name=l22b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1380 180 0 0 {name=C23 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 150 0 0 {name=l23a lab=vss}
+C {lab_pin.sym} 1380 210 0 0 {name=l23b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1440 180 0 0 {name=C24 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 150 0 0 {name=l24a lab=vss}
+C {lab_pin.sym} 1440 210 0 0 {name=l24b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 180 0 0 {name=C25 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 150 0 0 {name=l25a lab=vss}
+C {lab_pin.sym} 1500 210 0 0 {name=l25b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 180 0 0 {name=C26 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 150 0 0 {name=l26a lab=vss}
+C {lab_pin.sym} 1560 210 0 0 {name=l26b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1620 180 0 0 {name=C27 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 150 0 0 {name=l27a lab=vss}
+C {lab_pin.sym} 1620 210 0 0 {name=l27b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 360 0 0 {name=C28 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 330 0 0 {name=l28a lab=vss}
+C {lab_pin.sym} 1200 390 0 0 {name=l28b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 360 0 0 {name=C29 model=cap_cmim w=13.44u l=13.44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 330 0 0 {name=l29a lab=vss}
+C {lab_pin.sym} 1260 390 0 0 {name=l29b lab=vss}
 T {same 0.273 pF unit as caps_int1} 0 120 0 0 0.2 0.2 {}
 T {C_s2/C_I2 = 2 sets the loop coefficient} 0 150 0 0 0.2 0.2 {}
