@@ -17,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist layout rtl logic test signoff check convert long cpu robust clean
+.PHONY: all venv netlist layout caps-png rtl logic test signoff check convert long cpu robust clean
 
 all: netlist rtl
 
@@ -49,6 +49,10 @@ $(CAP_LAYOUTS): build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# plot of the three arrays, with the Python that carries KLayout
+caps-png: layout
+	$(PYTHON_EXE) layout/caps_png.py
 
 # decimator for d_cosim
 rtl: build/rtl/iq_decimator.vvp

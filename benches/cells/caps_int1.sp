@@ -22,6 +22,15 @@ Vdac  dac 0 pwl(0 0 50n 0 52n 1)
 
 Xdut sum ci sum fb sum dac 0 caps_int1
 
+* a second copy in ph1, with the C_fb and C_dac top plates held apart from
+* the summing node, gives the coupling of their bottom plates into it
+Eamp1  out1 0 0 sum1 1e9
+Cint1  out1 sum1 10p
+Rdc1   out1 sum1 1t
+Vfbt   fbt  0 0
+Vdact  dact 0 0
+Xph1 sum1 0 fbt fb dact dac 0 caps_int1
+
 .control
 set num_threads=1
 tran 20p 70n
@@ -29,6 +38,9 @@ meas tran v_start find v(out) at=5n
 meas tran v_ci    find v(out) at=25n
 meas tran v_fb    find v(out) at=45n
 meas tran v_dac   find v(out) at=65n
+meas tran w_fb0   find v(out1) at=25n
+meas tran w_fb1   find v(out1) at=45n
+meas tran w_dac1  find v(out1) at=65n
 let q_ci  = v_start - v_ci
 let q_fb  = v_ci - v_fb
 let q_dac = v_fb - v_dac
@@ -43,6 +55,10 @@ if q_ci > 0
   echo "fb_err_pct = $&fb_err"
   echo "dac_ratio = $&dac_ratio"
   echo "dac_err_pct = $&dac_err"
+  let fb_ph1  = (w_fb0 - w_fb1) * 1e4
+  let dac_ph1 = (w_fb1 - w_dac1) * 1e4
+  echo "fb_ph1_ff = $&fb_ph1"
+  echo "dac_ph1_ff = $&dac_ph1"
 end
 .endc
 .end
