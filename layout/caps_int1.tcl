@@ -71,6 +71,9 @@ load $cell -silent
 units microns
 snap internal
 
+# Each top plate is widened on TopMetal1 over the whole bottom plate, so that
+# no bus or neighbour of another net reaches the bottom plate from above.
+
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         set x [expr {$c * $pitch}]
@@ -78,6 +81,7 @@ for {set r 0} {$r < $rows} {incr r} {
         box values ${x}um ${y}um ${x}um ${y}um
         getcell ${cell}_unit
         identify u_${r}_$c
+        rect m6 $x $y [expr {$x + $plate}] [expr {$y + $plate}]
     }
 }
 
