@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# Makefile  netlists, decimator build, tests and sign-off
+# Makefile  netlists, layouts, decimator build, tests and sign-off
 # ----------------------------------------------------------------------------
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV     := build/venv
@@ -16,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust clean layout
+.PHONY: all venv netlist layout caps-png rtl logic test signoff check convert long cpu robust clean
 
 all: netlist rtl
 
@@ -37,17 +38,23 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@
 
-# drawn cells: the OTA, drawn by layout/ota.tcl with the kit's generators
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# drawn cells
+# Magic exits 0 after a script error, so the old GDS is removed first and
+# the new one must exist.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-layout: build/layout/ota.gds
+layout: $(LAYOUTS)
 
-build/layout/ota.gds: layout/ota.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1 \
-	  || { tail -n 20 build/layout/ota.log; exit 1; }
-	@grep '^ota:' build/layout/ota.log
-	@test -s $@
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# plot of the three arrays, with the Python that carries KLayout
+caps-png: layout
+	$(PYTHON_EXE) layout/caps_png.py
 
 # decimator for d_cosim
 rtl: build/rtl/iq_decimator.vvp
