@@ -17,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist layout caps-png rtl logic test signoff check convert long cpu robust clean
+.PHONY: all venv netlist layout extracted caps-png rtl logic test signoff check convert long cpu robust clean
 
 all: netlist rtl
 
@@ -52,6 +52,14 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
+# The OTA's extraction with its fingers merged, which the models
+# configuration simulates
+extracted: build/extracted/ota_fingers.spice
+
+build/extracted/ota_fingers.spice: build/layout/ota.gds build/netlist/ota.spice layout/fingers.py | venv
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) -m layout.fingers build/extracted/ota.spice $@
+
 # plot of the three arrays, with the Python that carries KLayout
 caps-png: layout
 	$(PYTHON_EXE) layout/caps_png.py
@@ -67,7 +75,7 @@ build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 test: venv logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlist rtl layout
+signoff: venv netlist rtl layout extracted
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -75,23 +83,23 @@ signoff: venv netlist rtl layout
 check: test signoff
 
 # whole-circuit conversion at tt: bitstream, words and spectrum
-convert: venv netlist rtl
+convert: venv netlist rtl layout extracted
 	signoff sim signoff/elebpsd.toml tracking --corner tt --at dc=0.75 --samples 0 \
 	  --out build/convert/run
 	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
 
 # the function run, which does not fit CI, at tt
-long: venv netlist rtl
+long: venv netlist rtl layout extracted
 	signoff sim benches/long.toml function --corner tt --samples 0 --out build/long/function
 
 # Newton iterations of the tracking deck over 16 us after its wait, at
 # three corners side by side
-cpu: venv netlist rtl
+cpu: venv netlist rtl layout extracted
 	$(PYTHON) -m meas.cpu --out build/cpu
 
 # every whole-circuit deck at ss_cold from three excitation phases
-robust: venv netlist rtl
+robust: venv netlist rtl layout extracted
 	benches/robust.sh ss_cold build/robust 25 115 205
 
 clean:

@@ -47,7 +47,7 @@ tran 2n $&t_stop 0 10n uic
 rusage all
 
 * a run that stopped early writes no rows, so the post script finds no start figure
-let t_end = time[length(time) - 1]
+let t_end = vecmax(time)
 if t_end lt t_stop - 1n
   echo "power run stopped at $&t_end s"
   quit

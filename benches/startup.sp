@@ -36,7 +36,7 @@ rusage all
 
 * regular 2 ns grid for the settled samples; a run that stopped early
 * leaves the samples out of range, so it gives no figure
-let t_end = time[length(time) - 1]
+let t_end = vecmax(time)
 if t_end lt 59.9u
   echo "startup run stopped at $&t_end s"
   quit

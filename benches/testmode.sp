@@ -50,7 +50,7 @@ tran 2n $&t_stop 0 10n uic
 rusage all
 
 * a run that stopped early writes no rows, so the post script finds no figure
-let t_end = time[length(time) - 1]
+let t_end = vecmax(time)
 if t_end lt t_stop - 1n
   echo "testmode run stopped at $&t_end s"
   quit

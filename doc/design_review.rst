@@ -83,38 +83,44 @@ been made.
      - a separate sensor overloads the loop at the MIM corner
      - serious
      - C_off centred at 2.25 pF, C_dac 0.546 pF for a span of 0.70
-     - fixed-sensor bench (not built yet)
+     - fixed-sensor bench at ss_cold and ff_hot, dc = 0 and 1 (own row
+       fixed_sensor, at most 5 % of full scale)
    * - R11
      - the sense-node loss is mostly gain and larger than budgeted
      - serious
      - C_eq at the mid-scale C_xin of position 1, w kappa at most 1.5 %
-     - inmux bench for C_xin and kappa (kappa not built yet); model (not
-       built yet)
+     - inmux bench for C_xin (own row c_xin_spread); kappa bench (own row
+       sense_node_loss, still open at 2.46 % at tt after three recorded
+       attempts); model with each position's C_xin (not built yet)
    * - R12
      - ripple on vcms reached u3 through the xin reset and C_eq
      - serious
      - xin is reset to vcm, C_eq and the position 2 dummy return to vcm
-     - inmux bench, u3 change (not built yet)
+     - inmux bench, u3 change with the unselected sensing branch from dC 0
+       to full scale (own row u3_isolation, at most 0.05 % of full scale);
+       the model's vcm path (not built yet)
    * - R13
      - the stability bench saw one switch state
      - serious
      - ota_loop holds the phi1 and the phi2 state for each integrator
-     - ota_loop bench
+     - ota_loop bench, eight loops at every corner; ota_pm and cmfb_pm
+       take the lowest
    * - R14
      - the agreement run sat on the carrier null
      - serious
      - agreement at dc = 1 on the tracking sensor
-     - model bench (not built yet)
+     - agreement bench of the model (not built yet)
    * - R15
      - phase margin of integrator 1 in phi1
      - serious
      - C_s2-sized load in phi1, second pole above 2.1 times the crossover
-     - ota_loop in both states
+     - ota_loop in both states; the load is the OTA cell's 0.50 pF per
+       output, which stays in phi2 too (see the sense-node row below)
    * - R16
      - sense-node spread larger than budgeted
      - moderate
-     - 0.25 pF dummy on xin in position 2
-     - inmux bench
+     - 0.25 pF dummy on xin in position 2, and in position 0 (row below)
+     - inmux bench, own row c_xin_spread at tt
    * - R17
      - CI time did not close; revised, the ceiling was set in seconds and
        nine times too low (2,940 Newton iterations per us on the first cut)
@@ -128,7 +134,7 @@ been made.
    * - R18
      - dead band at the mid-scale null
      - moderate
-     - ratio points around each corner's null
+     - ratio points around each corner's null, and OTA1 at its 70 dB floor
      - model bench (not built yet)
    * - R19
      - four mismatch samples of a raw N = 8 word print the same figures,
@@ -286,3 +292,29 @@ first netlists, with the fix that was made.
      - minor
      - bit device and phase device in series for each reference
      - DAC cell bench at tt and ss_cold
+   * - in position 0 no pin is selected, so xin lacked the pad and pin
+       switch capacitance (0.33 pF at tt) that C_eq does not hold, and the
+       C_xin spread was 0.40 pF
+     - moderate
+     - the half-scale dummy joins xin whenever sel0 is low, in positions 0
+       and 2; spread 0.079 pF at tt
+     - inmux bench, own row c_xin_spread
+   * - the sense-node loss is 2.46 % (w kappa) at tt and 3.21 % at ss_hot
+       with the first cut's OTA1 (g_m 2.15 mS per input device) and its
+       output load, against the 1.5 % of the budget
+     - serious
+     - still open; three attempts (OTA1 at 0.58 mA, its load capacitors
+       out of phi2, C_s2 halved) reach 1.47 % at tt and 1.80 % at ss_hot,
+       so the input pair or the sense-node capacitance has to change
+       (note "Sense-node loss")
+     - kappa bench at every corner, own row sense_node_loss (pending)
+   * - the drawn OTA extracts as one device per finger, 190 transistors
+       against 32, which would double the PSP instances of every
+       whole-circuit run
+     - moderate
+     - the models configuration simulates the extraction with each set of
+       parallel fingers merged back into one device and every wiring
+       capacitor kept (``make extracted``); the wiring estimates of int1
+       and int2 stay, because they stand for the wiring between the cells,
+       which is not drawn yet
+     - every row of the models configuration, ``tests/test_fingers.py``

@@ -1,0 +1,24 @@
+# Sense-node loss
+
+The kappa bench drives position 1 at full-scale dC into integrator 1 with its OTA, reads the summing node and the branch current 1 ns before each early fall of phi2 over eight cycles, fits the summing-node voltage to an offset, the branch current and v1 (the last term is the OTA's finite gain, which the model carries apart), and takes kappa as C_xin times the current term. The sense-node budget asks for w kappa of at most 1.5 % at every corner. The first cut misses it at every corner.
+
+The table gives w kappa of the first cut, from `signoff sim signoff/elebpsd.toml kappa` with the drawn OTA and arrays extracted and the input stage, clock and bias on their schematics.
+
+| corner | C_xin | kappa | w kappa |
+|---|---|---|---|
+| tt | 5.880 pF | 7.84 ns | 2.46 % |
+| ss_hot | 6.098 pF | 10.23 ns | 3.21 % |
+| ss_cold | 6.100 pF | 7.22 ns | 2.27 % |
+| ff_hot | 5.667 pF | 9.11 ns | 2.86 % |
+
+With the OTA schematic instead of its extraction, tt gave 2.27 %. The input device of OTA1 has g_m = 2.15 mS at 118 uA (g_m/I_D = 18 per volt) at tt, and its output carries C_s2 (1.09 pF), the 0.50 pF load capacitor of the OTA cell and the CMFB capacitors against C_I1 = 2.73 pF, so the summing node needs i (1 + 2 C_L/C_I1)/g_m with a factor near 2.3.
+
+## Attempts
+
+Each attempt was simulated on a copy of the kappa run and then taken back, because none meets the row at every corner.
+
+1. OTA1 on bias references of its own at 1.53 times the current (0.58 mA, the plan's 0.55 mA), with OTA2 at 0.65 times (0.25 mA), so that the power row keeps its margin. w kappa is 1.71 % at tt and 2.52 % at ss_hot. The OTA gain stays at 73.8 dB or more and the phase margins at 71.9 degrees or more, but the gain with the outputs 0.8 V off vcm falls to 55.2 dB at ss_hot (74.0 dB at tt on the first cut), because the PMOS sources run out of headroom at the larger current.
+2. Attempt 1 with the OTA's 0.50 pF load capacitors taken off the outputs in phi2, where the plan wants that load only in phi1. w kappa is 1.47 % at tt (not run at the other corners). A phi1-only load needs a switch in series with each capacitor, inside the drawn OTA or in the integrator, and the phase margin of integrator 1 in phi1 then has to be run again.
+3. Attempt 2 with C_s2 and C_I2 halved (two units each), which keeps the loop coefficient and halves the load that integrator 2 puts on v1 in phi2. w kappa is 1.80 % at ss_hot (not run at the other corners), against 3.21 % for the first cut.
+
+The three changes together still miss 1.5 % at ss_hot, where g_m is lowest. Meeting it at every corner needs about twice the g_m per unit of current that the input pair has at tt, that is an input pair nearer weak inversion with a larger area, or less capacitance on xin than the 5.7 pF to 6.1 pF of the sensor, the carrier capacitor and the switches that the 200 ohm budget for R_on sets. The row stays open with the first cut's figures.
