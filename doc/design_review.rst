@@ -318,3 +318,10 @@ first netlists, with the fix that was made.
        and int2 stay, because they stand for the wiring between the cells,
        which is not drawn yet
      - every row of the models configuration, ``tests/test_fingers.py``
+   * - once the OTA is drawn, the models configuration simulates its
+       extraction, so the planted fault on the OTA schematic (cascode gates
+       on nbias) no longer reaches ota_gain
+     - moderate
+     - the same slip is planted in the layout script and caught by the
+       drawn OTA's own gain row in ``signoff/ota.toml``
+     - fault of ``signoff/ota.toml``
