@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # under HOME, which is empty in CI.
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust clean
+.PHONY: all venv netlist rtl logic test signoff check convert long cpu robust crossings soa clean
 
 all: netlist rtl
 
@@ -74,6 +74,23 @@ cpu: venv netlist rtl
 # every whole-circuit deck at ss_cold from three excitation phases
 robust: venv netlist rtl
 	benches/robust.sh ss_cold build/robust 25 115 205
+
+# block and cell benches at the crossing corners, two runs at a time
+CROSSINGS        := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := swtg inmux ota_ac ota_loop integrator clkgen comparator bitreg lshift dac
+CROSSING_JOBS    ?= 2
+
+crossings: venv netlist
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(CROSSING_JOBS) --out build/crossings/run
+	$(PYTHON) -m meas.crossings build/crossings/run --corners $(CROSSINGS) \
+	  --out build/crossings/table.rst
+
+# power window at ff_hot against the SOA limits of the sg13_hv cards
+soa: venv netlist rtl
+	signoff sim benches/soa.toml soa --corner ff_hot --samples 0 -j 1 --out build/soa/run
+	cp build/soa/run/spec/soa/ff_hot/soa.csv build/soa/soa.csv
+	$(PYTHON) -m meas.soa build/soa/run/spec/soa/ff_hot --summary build/soa/table.rst
 
 clean:
 	rm -rf build

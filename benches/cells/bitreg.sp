@@ -81,9 +81,10 @@ meas tran qb7b find v(qb) at=3900n
 meas tran q7c find v(q) at=3990n
 meas tran qb7c find v(qb) at=3990n
 
-* clock to q at the rise of ph1
-meas tran tph1 when v(ph1)=half rise=1 td=495n
-meas tran tq when v(q)=half cross=1 td=495n
+* clock to q at the rise of ph1 that ends the first held 1; the q of cycle 0
+* comes from the operating point and is not known
+meas tran tph1 when v(ph1)=half rise=1 td=995n
+meas tran tq when v(q)=half cross=1 td=995n
 
 if tq > 0
   let errors = 0

@@ -65,25 +65,25 @@ meas tran tc9 when v(clk)=half rise=1 td=4700n
 meas tran tq9 when v(q)=half cross=1 td=4700n
 
 if tq1 > 0 and tq2 > 0 and tq4 > 0 and tq6 > 0 and tq7 > 0 and tq9 > 0
-  let b0 = q0 > half
+  let b0 = q0 gt half
   echo "q_p1mv_after_start_cycle0 = $&b0"
-  let b1 = q1 > half
+  let b1 = q1 gt half
   echo "q_m1mv_after_p1mv_cycle1 = $&b1"
-  let b2 = q2 > half
+  let b2 = q2 gt half
   echo "q_p1mv_after_m1mv_cycle2 = $&b2"
-  let b3 = q3 > half
+  let b3 = q3 gt half
   echo "q_p1mv_after_p1mv_cycle3 = $&b3"
-  let b4 = q4 > half
+  let b4 = q4 gt half
   echo "q_m1mv_after_p1mv_cycle4 = $&b4"
-  let b5 = q5 > half
+  let b5 = q5 gt half
   echo "q_m1mv_after_m1mv_cycle5 = $&b5"
-  let b6 = q6 > half
+  let b6 = q6 gt half
   echo "q_p800mv_after_m1mv_cycle6 = $&b6"
-  let b7 = q7 > half
+  let b7 = q7 gt half
   echo "q_m1mv_after_p800mv_cycle7 = $&b7"
-  let b8 = q8 > half
+  let b8 = q8 gt half
   echo "q_m800mv_after_m1mv_cycle8 = $&b8"
-  let b9 = q9 > half
+  let b9 = q9 gt half
   echo "q_p1mv_after_m800mv_cycle9 = $&b9"
   let td1 = (tq1 - tc1) * 1e9
   echo "decision_ns_m1mv_after_p1mv_cycle1 = $&td1"

@@ -1,0 +1,240 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst  block benches at the crossing corners
+.. ----------------------------------------------------------------------------
+
+Crossing corners
+================
+
+1. Corners
+----------
+
+The four sign-off corners move every device group together. The crossing
+corners separate them: slow transistors at the cold end, fast transistors
+at the low supply and the hot end, and the passive corners (rppd and
+cap_cmim) set against the transistor corner in both directions. Each block
+and cell testbench is run once at each crossing corner, outside CI, on the
+schematic netlists.
+
+The table lists the crossing corners. vddd follows the low supply (1.08 V)
+at every one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - MOS
+     - vdd (V)
+     - temp (C)
+     - res, cap
+     - case
+   * - ss_cold
+     - ss
+     - 3.0
+     - -40
+     - wcs
+     - slow and cold; this is the sign-off corner of the same name
+   * - ff_hot_low
+     - ff
+     - 3.0
+     - 125
+     - bcs
+     - fast and hot at the low supply
+   * - ss_bcs
+     - ss
+     - 3.0
+     - 125
+     - bcs
+     - slow transistors with small capacitors and low resistance
+   * - ff_wcs
+     - ff
+     - 3.0
+     - 125
+     - wcs
+     - fast transistors with large capacitors and high resistance
+
+The design has no HBT, so the hbt corner follows the MOS corner and has no
+effect.
+
+The temperature and supply of ss_bcs and ff_wcs were chosen from a sweep
+of each over -40 C and 125 C and 3.0 V and 3.6 V (vddd held at 1.08 V).
+The table gives the figures that moved most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - gain_db
+     - pm_deg
+     - cm_pm_deg
+     - settle_ns
+     - swtg ron_1v5_ohm
+     - ron_xin_ohm
+     - gap_ph2_ph1_ns
+   * - ss_bcs
+     - -40
+     - 3.0
+     - 78.42
+     - 72.82
+     - 72.70
+     - 129.8
+     - 762
+     - 153.7
+     - 5.67
+   * - ss_bcs
+     - -40
+     - 3.6
+     - 78.95
+     - 72.37
+     - 73.27
+     - 130.0
+     - 442
+     - 88.7
+     - 5.41
+   * - ss_bcs
+     - 125
+     - 3.0
+     - 76.92
+     - 74.76
+     - 72.95
+     - 148.8
+     - 1155
+     - 230.8
+     - 6.59
+   * - ss_bcs
+     - 125
+     - 3.6
+     - 77.69
+     - 74.45
+     - 73.44
+     - 149.3
+     - 808
+     - 161.4
+     - 6.33
+   * - ff_wcs
+     - -40
+     - 3.0
+     - 78.48
+     - 73.73
+     - 73.64
+     - 137.2
+     - 499
+     - 100.2
+     - 7.92
+   * - ff_wcs
+     - -40
+     - 3.6
+     - 78.98
+     - 73.47
+     - 73.94
+     - 137.1
+     - 335
+     - 67.1
+     - 7.59
+   * - ff_wcs
+     - 125
+     - 3.0
+     - 76.94
+     - 75.42
+     - 73.96
+     - 157.3
+     - 802
+     - 160.2
+     - 9.22
+   * - ff_wcs
+     - 125
+     - 3.6
+     - 77.67
+     - 75.20
+     - 74.28
+     - 156.4
+     - 606
+     - 121.1
+     - 8.88
+
+125 C at 3.0 V is the harder case for both. It gives the lowest OTA gain,
+the highest switch resistance and, within 0.9 ns, the longest settling,
+and the switch resistance is the only figure that leaves its budget. The
+phase margins are lowest at -40 C, but by less than 3 degrees and 17
+degrees above their rows. The shortest non-overlap of the sweep is also
+cold (5.41 ns at ss_bcs, -40 C, 3.6 V), inside the 5 ns to 10 ns budget.
+
+2. Running
+----------
+
+The crossing configuration includes the sign-off configuration and adds
+the crossing corners and the five cell testbenches as benches. It holds no
+row of its own, and ``signoff validate`` accepts the added corners, so the
+rows of the sign-off configuration are judged at the crossing corners as
+well. It is not under ``signoff/`` and is not run by CI.
+
+::
+
+    make crossings
+
+runs
+
+::
+
+    signoff sim benches/crossings.toml swtg inmux ota_ac ota_loop integrator \
+      clkgen comparator bitreg lshift dac --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+      --samples 0 -j 2 --out build/crossings/run
+    python3 -m meas.crossings build/crossings/run --out build/crossings/table.rst
+
+The second command reads the figures that each testbench prints, fails on
+a missing or garbled one, writes the table of section 3 and exits with 1
+while any figure misses its bound. The comparator's sign figure counts the
+ten decisions whose bit differs from the sign of the input.
+
+3. Results
+----------
+
+The table gives each figure at each crossing corner against the project's
+rows (ota_gain, ota_pm, cmfb_pm, integrator_settling) and the budgets of
+the architecture, section 6, that the cell testbenches check. It was made
+by ``make crossings`` on the schematic netlists. A figure that misses its
+bound is marked (miss).
+
+.. include:: crossings_table.rst
+
+4. Findings
+-----------
+
+Every row of the sign-off configuration holds at every crossing corner.
+The worst figures are an OTA gain of 76.92 dB (ss_bcs), phase margins of
+73.65 and 72.95 degrees (ff_hot_low, ss_bcs) and a settling time of
+157.3 ns (ff_wcs, where the capacitors are 10 % large). No block stops
+working. The non-overlap stays between 6.49 ns and 9.22 ns, the falls of
+ph1 and ph2 stay within 0.2 ns of 250 ns, the comparator decides within
+1.7 ns at 1 mV and the bit register holds every bit.
+
+Two switch resistances leave their budgets at ss_bcs. The swtg cell
+reaches 1155 ohm at 1.5 V against 1 kohm, and the transfer switch of xin
+reaches 230.8 ohm against 200 ohm. This is not an effect of the passive
+corner. An on-resistance taken from an operating point depends on the
+transistors, the temperature and the supply only, and the ss_hot sign-off
+corner (ss, 125 C, 3.0 V) gives the same values (section 5). The budget is
+stated at ss_cold, but the channel resistance of these switches grows with
+temperature faster than the threshold falls, so 125 C is their worst case.
+
+The resistance costs no settling. The largest time constant it sets is
+about 1.2 ns (230.8 ohm into about 5 pF on xin, 1155 ohm into about 1 pF on
+the other switches), against a phase of 240 ns, and integrator_settling
+holds at 148.8 ns at the same corner. The smallest design change that
+meets both budgets is to widen the switches by a quarter: swtg from
+6 um / 16 um to 7.5 um / 20 um (about 924 ohm) and the xin transfer switch
+from 30 um / 80 um to 36 um / 96 um (about 192 ohm). Both add gate load to
+the phase lines and channel charge and junction capacitance to the
+switched nodes, so the clock generator testbench, the input-stage
+testbench (C_xin and kappa) and the tracking deck must be run again after
+the change. The change is not made here, because swtg and the input stage
+are shared by every integrator and position.
+
+5. Switch resistance at ss_hot
+------------------------------
+
+The table compares the switch resistances of ss_bcs with those of the
+ss_hot sign-off corner.
+
+.. include:: crossings_ss_hot.rst
