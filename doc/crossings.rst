@@ -196,7 +196,198 @@ the architecture, section 6, that the cell testbenches check. It was made
 by ``make crossings`` on the schematic netlists. A figure that misses its
 bound is marked (miss).
 
-.. include:: crossings_table.rst
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - figure
+     - limit
+     - from
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - swtg
+     - swtg
+     - ron_0v5_ohm
+     - max 1000
+     - switch budget
+     - 324.1
+     - 543.3
+     - 636.7
+     - 543.3
+   * - swtg
+     - swtg
+     - ron_1v5_ohm
+     - max 1000
+     - switch budget
+     - 761.9
+     - 801.8
+     - 1155 (miss)
+     - 801.8
+   * - swtg
+     - swtg
+     - ron_2v5_ohm
+     - max 1000
+     - switch budget
+     - 531.7
+     - 536.5
+     - 722.5
+     - 536.5
+   * - inmux
+     - inmux
+     - ron_xin_ohm
+     - max 200
+     - switch budget
+     - 153.7
+     - 160.2
+     - 230.8 (miss)
+     - 160.2
+   * - inmux
+     - inmux
+     - c_xin_spread_pf
+     - 
+     - 
+     - 0.3949
+     - 0.4075
+     - 0.3921
+     - 0.4081
+   * - ota
+     - ota_ac
+     - gain_db
+     - min 60
+     - ota_gain
+     - 78.42
+     - 76.94
+     - 76.92
+     - 76.94
+   * - ota
+     - ota_ac
+     - gbw_mhz
+     - 
+     - 
+     - 127.7
+     - 113.7
+     - 108.7
+     - 94.77
+   * - int1, int2
+     - ota_loop
+     - pm_deg
+     - min 55
+     - ota_pm
+     - 74.67
+     - 73.65
+     - 74.76
+     - 75.42
+   * - int1, int2
+     - ota_loop
+     - cm_pm_deg
+     - min 55
+     - cmfb_pm
+     - 73.5
+     - 73.18
+     - 72.95
+     - 73.96
+   * - int1
+     - integrator
+     - settle_ns
+     - max 200
+     - integrator_settling
+     - 137.6
+     - 149.7
+     - 148.8
+     - 157.3
+   * - clkgen
+     - clkgen
+     - gap_ph1_ph2_ns
+     - 5 to 10
+     - non-overlap budget
+     - 7.975
+     - 6.486
+     - 6.517
+     - 9.142
+   * - clkgen
+     - clkgen
+     - gap_ph2_ph1_ns
+     - 5 to 10
+     - non-overlap budget
+     - 8.014
+     - 6.576
+     - 6.585
+     - 9.218
+   * - clkgen
+     - clkgen
+     - fall_spacing_ns
+     - 249.5 to 250.5
+     - non-overlap budget
+     - 250
+     - 250.1
+     - 250.2
+     - 250.1
+   * - comparator
+     - comparator
+     - decision_worst_1mv_ns
+     - max 15
+     - comparator budget
+     - 0.949
+     - 1.368
+     - 1.705
+     - 1.368
+   * - comparator
+     - comparator
+     - sign_errors
+     - max 0
+     - bench
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bitreg
+     - bitreg
+     - hold_errors
+     - max 0
+     - bench
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bitreg
+     - bitreg
+     - ph1_to_q_ns
+     - 
+     - 
+     - 0.61
+     - 0.624
+     - 0.77
+     - 0.624
+   * - lshift
+     - lshift
+     - delay_worst_ns
+     - 
+     - 
+     - 0.2867
+     - 0.2805
+     - 0.3293
+     - 0.2805
+   * - lshift
+     - lshift
+     - out_high_below_vddd_mv
+     - 
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dac
+     - dac
+     - settle_worst_ns
+     - 
+     - 
+     - 14.74
+     - 12.93
+     - 16.97
+     - 15.22
 
 4. Findings
 -----------
@@ -208,6 +399,11 @@ The worst figures are an OTA gain of 76.92 dB (ss_bcs), phase margins of
 working. The non-overlap stays between 6.49 ns and 9.22 ns, the falls of
 ph1 and ph2 stay within 0.2 ns of 250 ns, the comparator decides within
 1.7 ns at 1 mV and the bit register holds every bit.
+
+The settled levels of the integrator testbench follow the capacitor
+corner (v1_high_v is 0.75 V at ss_cold and ff_wcs, and 0.99 V and 1.02 V at
+ff_hot_low and ss_bcs), which no row judges and which has not been traced
+yet. The settling time is measured to each run's own final value.
 
 Two switch resistances leave their budgets at ss_bcs. The swtg cell
 reaches 1155 ohm at 1.5 V against 1 kohm, and the transfer switch of xin
@@ -223,18 +419,55 @@ about 1.2 ns (230.8 ohm into about 5 pF on xin, 1155 ohm into about 1 pF on
 the other switches), against a phase of 240 ns, and integrator_settling
 holds at 148.8 ns at the same corner. The smallest design change that
 meets both budgets is to widen the switches by a quarter: swtg from
-6 um / 16 um to 7.5 um / 20 um (about 924 ohm) and the xin transfer switch
-from 30 um / 80 um to 36 um / 96 um (about 192 ohm). Both add gate load to
-the phase lines and channel charge and junction capacitance to the
+6 um / 16 um to 7.5 um / 20 um, and the xin transfer switch from
+30 um / 80 um to 36 um / 96 um. A trial run of the two testbenches at
+ss_hot on a copy of the schematic netlists with these widths gave
+932 ohm and 192 ohm (section 5). The wider transfer switch adds 0.066 pF to C_xin in
+every position and leaves the spread between positions at 0.393 pF. The
+change also adds gate load to the phase lines and channel charge to the
 switched nodes, so the clock generator testbench, the input-stage
-testbench (C_xin and kappa) and the tracking deck must be run again after
-the change. The change is not made here, because swtg and the input stage
-are shared by every integrator and position.
+testbench (C_xin and kappa) and the tracking deck must be run again with
+it. It is not made here, because swtg and the input stage are shared by
+every integrator and position.
 
 5. Switch resistance at ss_hot
 ------------------------------
 
-The table compares the switch resistances of ss_bcs with those of the
-ss_hot sign-off corner.
+The table compares the switch resistances at ss_bcs with those of the
+ss_hot sign-off corner (``signoff sim signoff/elebpsd.toml swtg inmux
+--corner ss_hot --samples 0``, schematic) and with the trial widths of
+section 4 at ss_hot (same command on a copy of the project).
 
-.. include:: crossings_ss_hot.rst
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - budget
+     - ss_bcs
+     - ss_hot
+     - ss_hot, wider switches
+   * - swtg ron_0v5_ohm
+     - max 1000
+     - 636.7
+     - 636.7
+     - 506.6
+   * - swtg ron_1v5_ohm
+     - max 1000
+     - 1154.7
+     - 1154.7
+     - 932.4
+   * - swtg ron_2v5_ohm
+     - max 1000
+     - 722.5
+     - 722.5
+     - 581.5
+   * - inmux ron_xin_ohm
+     - max 200
+     - 230.8
+     - 230.8
+     - 192.3
+   * - inmux c_xin_pos1_pf
+     -
+     - 5.177
+     - 6.070
+     - 6.136

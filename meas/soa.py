@@ -288,9 +288,8 @@ def check(vectors, limits, netlist, wait=WAIT):
 # Report
 # ======================================================================
 
-FIELDS = ("device", "kind", "w_um", "l_um", "quantity", "limit_v", "peak_v", "excess_v", "held_v",
-          "time_us", "cycle_ns",
-          "phase", "share_pct", "when", "kit")
+FIELDS = ("device", "kind", "w_um", "l_um", "quantity", "limit_v", "peak_v", "excess_v",
+          "held_v", "time_us", "cycle_ns", "phase", "share_pct", "when", "kit")
 
 
 def write_csv(path, rows):
