@@ -411,19 +411,21 @@ reaches 230.8 ohm against 200 ohm. This is not an effect of the passive
 corner. An on-resistance taken from an operating point depends on the
 transistors, the temperature and the supply only, and the ss_hot sign-off
 corner (ss, 125 C, 3.0 V) gives the same values (section 5). The budget is
-stated at ss_cold, but the channel resistance of these switches grows with
-temperature faster than the threshold falls, so 125 C is their worst case.
+stated at ss_cold, but at the same supply the swtg resistance rises from
+762 ohm at -40 C to 1155 ohm at 125 C (section 1), so 125 C is the worst
+case of these switches.
 
-The resistance costs no settling. The largest time constant it sets is
-about 1.2 ns (230.8 ohm into about 5 pF on xin, 1155 ohm into about 1 pF on
-the other switches), against a phase of 240 ns, and integrator_settling
-holds at 148.8 ns at the same corner. The smallest design change that
+The resistance costs no settling. On xin it sets a time constant of about
+1.2 ns (230.8 ohm into the 5.2 pF of C_xin at that corner) against a phase
+of 240 ns, and integrator_settling, which includes every switch of
+integrator 1 and its branch, holds at 148.8 ns at the same corner. The smallest design change that
 meets both budgets is to widen the switches by a quarter: swtg from
 6 um / 16 um to 7.5 um / 20 um, and the xin transfer switch from
 30 um / 80 um to 36 um / 96 um. A trial run of the two testbenches at
 ss_hot on a copy of the schematic netlists with these widths gave
-932 ohm and 192 ohm (section 5). The wider transfer switch adds 0.066 pF to C_xin in
-every position and leaves the spread between positions at 0.393 pF. The
+932 ohm and 192 ohm (section 5). The wider transfer switch adds 0.066 pF
+to C_xin in every position and leaves the spread between positions at
+0.393 pF. The
 change also adds gate load to the phase lines and channel charge to the
 switched nodes, so the clock generator testbench, the input-stage
 testbench (C_xin and kappa) and the tracking deck must be run again with

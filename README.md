@@ -119,6 +119,20 @@ make cpu
 make robust
 ```
 
+Two runs outside CI cover the device groups one at a time. `make crossings`
+runs every block and cell testbench at four crossing corners (slow
+transistors at -40 C, fast transistors at 125 C and 3.0 V, and the passive
+corners against the transistor corner both ways) and writes
+`build/crossings/table.rst`. `make soa` runs the power window at ff_hot and
+lists every device beyond the SOA limits of the sg13_hv cards in
+`build/soa/soa.csv`. The results are in the documents "Crossing corners"
+and "Device rating".
+
+```
+make crossings
+make soa
+```
+
 The required tools are `signoff` (the sign-off command of this machine),
 ngspice with the kit's OSDI models, xschem, Icarus Verilog, GNU make and
 Python 3 with its venv module. `make venv`, on which `make check` and
