@@ -92,9 +92,8 @@ time point holds, up to 3,327 V, which are rejected iterates.
 
 Of the 274 devices, 262 are beyond a card limit in the power window at
 ff_hot (make soa, schematic). 14 of them are beyond it only in the first
-picoseconds, while the nodes charge from 0 V against full supplies (in
-the bias cell, the input stage and the integrators), which a supply ramp
-does not give.
+0.8 us, while the nodes charge from 0 V against full supplies (in the bias
+cell, the input stage and the OTAs), which a supply ramp does not give.
 
 The table groups the rest by cause.
 
@@ -156,13 +155,15 @@ see less voltage. The table lists the largest.
 4. Proposals
 ------------
 
-No change is made here. The four below are local to one cell each, but
-each moves the timing that the whole-circuit decks rely on, so each needs
-its cell testbench and the tracking deck at ss_cold and ff_hot.
+No change is made here. The first three proposals below are local to one
+cell each, but each moves the timing that the whole-circuit decks rely
+on, so each needs its cell testbench and the tracking deck at ss_cold and
+ff_hot. The fourth item is still open.
 
 - The delay nodes of the clock generator (d1b, d2b) are driven by a
   deliberately weak inverter into about 0.1 pF of NOR inputs, and they dip
-  to -0.93 V when the NOR cores switch, which also forward-biases the drain
+  to -0.93 V while the NOR cores switch (the coupling path has not been
+  isolated), which also forward-biases the drain
   junction of the delay inverter's NMOS. The candidates are a small kit
   capacitor on each delay node and the delay-node PMOS placed at the
   supply side of each NOR stack, so that its drain is not the core
@@ -175,8 +176,8 @@ its cell testbench and the tracking deck at ss_cold and ff_hot.
   cost in clock-to-q.
 - The comparator input pair (xcmp.xm1, xm2) is 2 um / 0.45 um, the only
   device shorter than the gate lengths of section 1. Its gate does not see
-  the full rail, but its drain-source voltage reaches 3.50 V at the reset
-  edge (held at 2.39 V). A length of 0.6 um with the width scaled to
+  the full rail, but its drain-source voltage reaches 3.50 V at the strobe
+  edge, 253 ns into the cycle (held at 2.39 V). A length of 0.6 um with the width scaled to
   2.7 um keeps its W/L; the comparator testbench and its decision budget
   must be run again.
 - The comparator's output nodes rise 0.25 V above the rail at the start of
