@@ -402,8 +402,13 @@ ph1 and ph2 stay within 0.2 ns of 250 ns, the comparator decides within
 
 The settled levels of the integrator testbench follow the capacitor
 corner (v1_high_v is 0.75 V at ss_cold and ff_wcs, and 0.99 V and 1.02 V at
-ff_hot_low and ss_bcs), which no row judges and which has not been traced
-yet. The settling time is measured to each run's own final value.
+ff_hot_low and ss_bcs). The testbench sensor is a plain 2.5 pF capacitor,
+while C_off (2.25 pF) follows the MIM corner, so the net branch capacitance
+of position 1 is 0.025 pF at wcs and 0.475 pF at bcs against 0.25 pF. At
+about 0.43 V of v1 per Q_FS that moves the branch term of 0.35 Q_FS by
+about 0.14 V each way, which matches the 0.25 V between the levels. The
+settling time is measured to each run's own final value, and the bcs
+corners carry the larger step.
 
 Two switch resistances leave their budgets at ss_bcs. The swtg cell
 reaches 1155 ohm at 1.5 V against 1 kohm, and the transfer switch of xin
