@@ -68,7 +68,9 @@ been made.
      - the 3.6 V rail exceeds the 3.0 V rating of the sg13_hv cards
      - moderate
      - full-rail gates at least 0.6 um (NMOS) and 0.5 um (PMOS)
-     - SOA run at ff_hot (not built yet)
+     - ``make soa`` at ff_hot, every device against the cards in the
+       document "Device rating"; the excess that design can remove is
+       listed as open
    * - R9
      - words started before the start-up allowance had passed; revised,
        100 cycles of wait added 50 us to every whole-circuit run while the
@@ -325,3 +327,10 @@ first netlists, with the fix that was made.
      - the same slip is planted in the layout script and caught by the
        drawn OTA's own gain row in ``signoff/ota.toml``
      - fault of ``signoff/ota.toml``
+   * - at slow MOS and 125 C the switches miss their resistance budget,
+       which the plan sets at ss_cold (swtg 1155 ohm at 1.5 V, the xin
+       transfer switch 230.8 ohm, at ss_hot and ss_bcs)
+     - minor
+     - still open and listed; no row fails, and wider switches (7.5/20 um,
+       36/96 um) give 932 and 192 ohm at ss_hot on a trial copy
+     - ``make crossings`` (document "Crossing corners")
