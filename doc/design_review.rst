@@ -169,8 +169,10 @@ been made.
      - testmode_step reads met on the schematic while its row says
        extracted
      - note
-     - none in the rows; signoff labels the figure as schematic, and the
-       README says schematic until the resonator is drawn
+     - the resonator (OTA and arrays) is drawn and simulated extracted;
+       signoff still labels the figure schematic while the input stage,
+       clock generator and other cells of the deck are on their
+       schematics, and the README gives the view of each part
      - the report's view column
 
 2. Faults found while building
