@@ -52,8 +52,8 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
-# The OTA's extraction with its fingers merged, which the models
-# configuration simulates
+# The OTA's extraction with its fingers merged into the schematic's
+# devices, for the whole-circuit runs once they start with it
 extracted: build/extracted/ota_fingers.spice
 
 build/extracted/ota_fingers.spice: build/layout/ota.gds build/netlist/ota.spice layout/fingers.py | venv
@@ -75,7 +75,7 @@ build/rtl/iq_decimator.vvp: rtl/iq_decimator.sv
 test: venv logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlist rtl layout extracted
+signoff: venv netlist rtl layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -83,23 +83,23 @@ signoff: venv netlist rtl layout extracted
 check: test signoff
 
 # whole-circuit conversion at tt: bitstream, words and spectrum
-convert: venv netlist rtl layout extracted
+convert: venv netlist rtl layout
 	signoff sim signoff/elebpsd.toml tracking --corner tt --at dc=0.75 --samples 0 \
 	  --out build/convert/run
 	$(PYTHON) -m meas.convert $$(dirname $$(find build/convert/run -name samples.txt | head -n 1)) \
 	  --out build/convert
 
 # the function run, which does not fit CI, at tt
-long: venv netlist rtl layout extracted
+long: venv netlist rtl layout
 	signoff sim benches/long.toml function --corner tt --samples 0 --out build/long/function
 
 # Newton iterations of the tracking deck over 16 us after its wait, at
 # three corners side by side
-cpu: venv netlist rtl layout extracted
+cpu: venv netlist rtl layout
 	$(PYTHON) -m meas.cpu --out build/cpu
 
 # every whole-circuit deck at ss_cold from three excitation phases
-robust: venv netlist rtl layout extracted
+robust: venv netlist rtl layout
 	benches/robust.sh ss_cold build/robust 25 115 205
 
 # block and cell benches at the crossing corners, two runs at a time
@@ -107,14 +107,14 @@ CROSSINGS        := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := swtg inmux ota_ac ota_loop integrator clkgen comparator bitreg lshift dac
 CROSSING_JOBS    ?= 2
 
-crossings: venv netlist layout extracted
+crossings: venv netlist layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(CROSSING_JOBS) --out build/crossings/run
 	$(PYTHON) -m meas.crossings build/crossings/run --corners $(CROSSINGS) \
 	  --out build/crossings/table.rst
 
 # power window at ff_hot against the SOA limits of the sg13_hv cards
-soa: venv netlist rtl layout extracted
+soa: venv netlist rtl layout
 	signoff sim benches/soa.toml soa --corner ff_hot --samples 0 -j 1 --out build/soa/run
 	cp build/soa/run/spec/soa/ff_hot/soa.csv build/soa/soa.csv
 	$(PYTHON) -m meas.soa build/soa/run/spec/soa/ff_hot --summary build/soa/table.rst

@@ -10,8 +10,7 @@
 * sensing branch, excp to sns
 * ======================================================================
 RLX    sns  snsx  10
-CNX    snsx excp  2.0p
-CDX    snsx excp  {max(0.5p * dc, 1e-18)}
+CNX    snsx excp  {2.0p + 0.5p * dc}
 RGX    sns  excp  {1 / gx}
 
 * ======================================================================

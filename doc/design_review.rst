@@ -316,19 +316,25 @@ first netlists, with the fix that was made.
        against 32, which would double the PSP instances of every
        whole-circuit run
      - moderate
-     - the models configuration simulates the extraction with each set of
-       parallel fingers merged back into one device and every wiring
-       capacitor kept (``make extracted``); the wiring estimates of int1
-       and int2 stay, because they stand for the wiring between the cells,
-       which is not drawn yet
-     - every row of the models configuration, ``tests/test_fingers.py``
-   * - once the OTA is drawn, the models configuration simulates its
-       extraction, so the planted fault on the OTA schematic (cascode gates
-       on nbias) no longer reaches ota_gain
-     - moderate
-     - the same slip is planted in the layout script and caught by the
-       drawn OTA's own gain row in ``signoff/ota.toml``
-     - fault of ``signoff/ota.toml``
+     - ``make extracted`` merges each set of parallel fingers back into
+       one device and keeps every wiring capacitor, for the whole-circuit
+       runs (row above); the wiring estimates of int1 and int2 stay,
+       because they stand for the wiring between the cells, which is not
+       drawn yet
+     - ``tests/test_fingers.py``
+   * - with the drawn OTA's extraction (fingers merged) in the models
+       configuration, the whole-circuit decks stop on their first step
+       (5 ps, "timestep too small" at the ground source) in every run at
+       ff_hot and in most at ss_hot; with the OTA on its schematic and the
+       arrays extracted, 40 of 40 short runs at the four corners start
+     - serious
+     - still open and listed; the OTA is signed off extracted in its own
+       configuration (gain row and a planted layout fault, the schematic's
+       cascode slip drawn in the layout), and the models configuration
+       keeps its schematic; dropping the coupling capacitors under 0.1 fF
+       made the start worse
+     - 3 us copies of the tracking, test-mode and fixed-sensor decks at the
+       four corners
    * - at slow MOS and 125 C the switches miss their resistance budget,
        which the plan sets at ss_cold (swtg 1155 ohm at 1.5 V, the xin
        transfer switch 230.8 ohm, at ss_hot and ss_bcs)
