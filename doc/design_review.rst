@@ -342,3 +342,12 @@ first netlists, with the fix that was made.
      - still open and listed; no row fails, and wider switches (7.5/20 um,
        36/96 um) give 932 and 192 ohm at ss_hot on a trial copy
      - ``make crossings`` (document "Crossing corners")
+   * - the first Newton steps of the whole-circuit runs from the ``uic``
+       state sit on an edge; with the arrays extracted the test-mode run at
+       ss_hot stopped at 5 ps in CI, and starting the phase lines in the
+       phi2 state still lost 4 of 48 short runs
+     - serious
+     - 1 fF from every node to ground (``cshunt=1e-15``), which gives the
+       PSP internal gate nodes a capacitance; 48 of 48 short runs start
+     - 3 us copies of the whole-circuit decks at the four corners; every
+       corner in CI

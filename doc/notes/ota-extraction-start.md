@@ -12,3 +12,5 @@ With the drawn OTA's extraction (fingers merged, `make extracted`) in the models
 | OTA on its schematic, arrays extracted | 40 of 40 start at the four corners |
 
 The stop comes on the first Newton steps from the `uic` state, where every node of the OTA starts at 0 V with the supplies at their final values, and whether a run gets through depends on details far from the OTA. The models configuration therefore keeps the OTA on its schematic. The drawn OTA is signed off extracted in its own configuration, and its use in the whole-circuit runs is listed as open. A start from an operating point, or a short supply ramp with a step ceiling as in the startup deck (which starts at every corner with the extracted OTA), are the ways left to try.
+
+These runs were made before the sign-off options put 1 fF from every node to ground (note "First step of the whole-circuit runs"), which cured the same kind of stop with the arrays extracted. Whether it also lets the decks start with the extracted OTA has not been run.
