@@ -92,7 +92,7 @@ been made.
      - serious
      - C_eq at the mid-scale C_xin of position 1, w kappa at most 1.5 %
      - inmux bench for C_xin (own row c_xin_spread); kappa bench (own row
-       sense_node_loss, still open at 2.46 % at tt after three recorded
+       sense_node_loss, still open at 2.38 % at tt after three recorded
        attempts); model with each position's C_xin (not built yet)
    * - R12
      - ripple on vcms reached u3 through the xin reset and C_eq
@@ -303,7 +303,7 @@ first netlists, with the fix that was made.
      - the half-scale dummy joins xin whenever sel0 is low, in positions 0
        and 2; spread 0.079 pF at tt
      - inmux bench, own row c_xin_spread
-   * - the sense-node loss is 2.46 % (w kappa) at tt and 3.21 % at ss_hot
+   * - the sense-node loss is 2.38 % (w kappa) at tt and 3.12 % at ss_hot
        with the first cut's OTA1 (g_m 2.15 mS per input device) and its
        output load, against the 1.5 % of the budget
      - serious

@@ -32,61 +32,87 @@ The figure shows the signal path of one conversion.
 
 ## 2. Results
 
-The table gives the figures of the first cut on the schematic netlists with
-estimated wire loads. Every row but function_tt comes from `signoff run
-signoff/elebpsd.toml` in the CI run on a clean clone of 6fa164d (its
-`spec/values.csv`, worst over dc and mismatch samples at each corner). The
-function run does not fit CI (section 4) and comes from `make long` at tt.
-The power figure is that of vdd and vddd while the modulator runs, and the
-vddd part covers the level shifters only, because the decimator runs as
-RTL in Icarus. The resonator is not drawn yet, so testmode_step and
-integrator_settling are schematic figures although their rows name the
-extracted resonator.
+The first table gives the rows of the specification at each corner. In the
+sign-off configuration the capacitor arrays of both integrators and the
+test capacitor are drawn and simulated extracted (Magic, capacitance
+only), and every other cell, the OTA among them, is simulated on its
+schematic with the wiring estimates of the levels above (section 5 says
+why the drawn OTA is not used there yet). That view is called "arrays
+extracted" below. The figures come from `signoff sim` runs of each bench
+at each corner on the circuit and decks of c1cb55a, which puts 1 fF from
+every node to ground (`cshunt`), because no CI run of that state went to
+its end (section 4). Those runs held the tracking deck at ff_hot only, so
+the tracking rows at the other corners were not run in this state; the
+last figures of every corner are those of the CI run of b7ac320 (all
+cells on their schematics, no `cshunt`): 1.79, 0.45, 0.45 and 1.79 % of
+full scale, and 1.79 % for the four mismatch samples. The function run does not fit CI
+and comes from `make long` at tt on the schematic of commit 5532df5. The
+power figure covers vdd and vddd while the modulator runs, and the vddd
+part holds the level shifters only, because the decimator runs as RTL in
+Icarus.
 
-| row, figure | limit | tt | ss_hot | ss_cold | ff_hot | source |
+| row, figure | limit | tt | ss_hot | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|---|
-| ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | CI |
-| ota_pm, ota_loop.pm_deg | at least 55 deg | 73.9 | 76.5 | 74.7 | 73.5 | CI |
-| cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 73.5 | 73.8 | 73.5 | 73.5 | CI |
-| integrator_settling, integrator.settle_ns | at most 200 ns | 143.2 | 157.0 | 137.6 | 149.2 | CI |
-| startup, startup.settle_us | at most 50 us | 12.5 | 12.5 | 14.0 | 14.0 | CI |
-| i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 1.79 | 0.45 | 0.45 | 1.79 | CI |
-| i_tracking_mismatch (4 samples) | at most 5 % FS | 1.79 | | | | CI |
-| testmode_step, testmode.step_err_pct | at most 10 % | 0.50 | 2.83 | 0.55 | 0.62 | CI |
-| power, power.total_mw | at most 3.3 mW | 2.889 | | | | CI |
-| logic_reset, logic.reset_unknowns | 0 | 0 | | | | CI, RTL (Icarus) |
-| function_tt, function.err_max_pct_fs | at most 5 % FS | 4.46 | | | | `make long` |
+| ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | schematic OTA |
+| ota_pm, ota_loop.pm_deg | at least 55 deg | 72.4 | 74.8 | 73.1 | 71.9 | arrays extracted |
+| cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 71.2 | 71.6 | 71.3 | 71.1 | arrays extracted |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 148.0 | 163.8 | 142.4 | 155.6 | arrays extracted |
+| startup, startup.settle_us | at most 50 us | 12.5 | 12.5 | 14.0 | 14.0 | arrays extracted |
+| i_tracking, tracking.i_err_pct_fs | at most 5 % FS | not run | not run | not run | 0.45 | arrays extracted |
+| i_tracking_mismatch (4 samples) | at most 5 % FS | not run | | | | |
+| testmode_step, testmode.step_err_pct | at most 10 % | 0.74 | 3.94 | 2.37 | 2.00 | arrays extracted |
+| power, power.total_mw | at most 3.3 mW | 2.890 | | | | arrays extracted |
+| logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL, `make test` in the CI run of c1cb55a |
+| function_tt, function.err_max_pct_fs | at most 5 % FS | 4.46 | | | | schematic, `make long` on 5532df5 |
 | sndr, ratiometric, model_agreement | see limits | not built | | | | model |
 
-The tracking figure is the raw N = 8 word of the decimator, which moves in
-steps of 1.12 % of full scale. Its worst cases (tt and ff_hot at
-dc = 0.75) are words of 24 against 22.4 by design. The state-corrected i of
-the same words, which removes the word's end terms, is 0.1788 and 0.1800
-against 0.175 (0.54 % and 0.72 %), and the worst state-corrected figure
-over all runs is 1.72 % (ff_hot, dc = 0.25). The four mismatch samples at tt
-give the same raw word and state-corrected errors of 0.59 % to 0.83 %. A
-20 us copy of the tracking deck at ff_hot (dc = 0.75) that saves the
-summing node and the phases shows the summing node within 0.9 mV of vcm
-5 ns before the fall of ph2, v1 within 0.81 V and v2 within 0.77 V
-differential, and 6.7 ns of non-overlap, so the row is limited by the word
-quantisation and not by the loop.
+The second table gives the rows of the project's own configuration, which
+hold the input-range and sense-node budgets of the design, from the
+`signoff sim` runs of c1cb55a (arrays extracted).
 
-The test-mode step is worst at ss_hot (0.1700 against 0.175), where the
-OTA has its lowest g_m. The same kind of copy at ss_hot shows the summing
-node within 1.2 mV of vcm before the fall of ph2 and v1 within 0.70 V, so
-the 2.8 % is the gain of the charge transfer (sense-node loss and settling
-at the slowest corner), well inside the 10 % of the row.
+| row, figure | limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| fixed_sensor, fixed_sensor.i_err_pct_fs (dc 0 and 1) | at most 5 % FS | | | 3.21 | 3.55 |
+| c_xin_spread, inmux.c_xin_spread_pf | at most 0.1 pF at tt | 0.079 | 0.074 | 0.072 | 0.106 |
+| sense_node_loss, kappa.w_kappa_pct | at most 1.5 % | 2.38 | 3.12 | 2.21 | 2.76 |
+| u3_isolation, inmux.u3_change_pct_fs | at most 0.05 % FS | 0.0078 | 0.0086 | 0.0086 | 0.0071 |
 
-The function run (positions 3, 2, 1 at 75 % of dC with G_X 0.5 uS, 2 with
-C_test, and 0, one 256-cycle word each after a wait of 32 cycles, 657.2 us)
-gave a worst raw-word error of 4.46 % of full scale, the I word of the
-resistor position (4 against 0, state-corrected 0.024), a peak
-first-integrator state of 2.63 Q_FS and (u1 - u2)/u3 = 0.1902 + j 0.7503
-against 0.1910 + j 0.7500 by design, 0.08 % of full scale. It is the
-function deck of `make long`, run at tt with `signoff sim` on the circuit
-and decks of commit 5532df5. The circuit is that of the CI run, and the
-later commits add the bench breakpoints of the first 3 us, set the
-allowances and edit documents.
+The third table gives the drawn cells. Each is signed off alone by its own
+configuration of kind analog (DRC with the kit's KLayout deck, LVS by
+netgen, and its row simulated on the extracted netlist), and each ends in
+SIGNOFF PASS. The planted layout faults of the OTA (cascode gates on
+nbias) and of caps_int1 (the centre C_fb unit wired as C_I1) are caught by
+their rows. The arrays' figures come from the CI run on a clean clone of
+c1cb55a, which was stopped later in the sign-off of the modulator, and the
+OTA's from `signoff run signoff/ota.toml` in the same clone.
+
+| cell | size | row, limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ota | 112.3 um x 130.8 um | ota_dc_gain, at least 70 dB | 78.21 | 76.92 | 78.42 | 77.68 |
+| caps_int1 | 153.8 um x 107.1 um | fb_ratio, C_fb/C_I1 against 0.5 within 0.05 % | +0.00011 | +0.00013 | +0.00013 | +0.00016 |
+| caps_int1 | | dac_ratio, C_dac/C_I1 against 0.2 within 0.05 % | -0.00022 | -0.00027 | -0.00013 | -0.00044 |
+| caps_int2 | 103.8 um x 115.1 um | s2_ratio, C_s2/C_I2 against 2 within 0.05 %, worse side | +0.00073 | -0.00066 | +0.00083 | +0.00090 |
+| cap_test | 31.1 um x 10.3 um | charge_step, 0.110 pF to 0.140 pF | 0.1264 | 0.1388 | 0.1387 | 0.1140 |
+
+The ratio errors are in percent. The plots `doc/ota_layout.png` and
+`doc/caps_layout.png` show the drawn cells.
+
+The tracking figure is the raw N = 8 word of the decimator, which moves
+in steps of 1.12 % of full scale, so the row is set by the word's
+quantisation and not by the loop, as a 20 us copy of the deck at ff_hot
+showed on the schematic (summing node within 0.9 mV of vcm before the fall
+of ph2, v1 within 0.81 V). The test-mode step is worst at ss_hot, where the
+OTA has its lowest g_m, and the shortfall is the gain of the charge
+transfer. The fixed sensor reads i low in magnitude at both corners, by
+3.7 % at ss_cold and dc = 0 and by 3.4 % at ff_hot and dc = 1 (i = 0.714
+against 0.739, the largest input of the design), about the 1.31 w kappa
+of the sense-node loss at those corners (2.9 % and 3.6 %). The settling of integrator 1 at ss_hot, read from the
+waveform of the integrator bench with the arrays and the OTA extracted
+(171.6 ns), slews for the first 5 ns with the summing node 170 mV to 180 mV
+off vcm, falls to 10 % of the step with a time constant of 12 ns to 15 ns,
+and then settles with a slower tail of 23 ns to 32 ns that sets the
+0.1 % time. The sense-node loss misses its budget at every corner; the
+note "Sense-node loss" gives the three attempts.
 
 ## 3. Use
 
@@ -133,9 +159,21 @@ make crossings
 make soa
 ```
 
+The drawn cells (the OTA, both capacitor arrays and the test capacitor)
+are written by one Magic script each in `layout/`, into `build/layout/`.
+`make layout` draws them, and `make check` does so before the sign-off.
+`make extracted` writes the OTA's extraction with its fingers merged into
+the schematic's devices, for the whole-circuit runs once they start with
+it (section 2).
+
+```
+make layout
+make extracted
+```
+
 The required tools are `signoff` (the sign-off command of this machine),
-ngspice with the kit's OSDI models, xschem, Icarus Verilog, GNU make and
-Python 3 with its venv module. `make venv`, on which `make check` and
+ngspice with the kit's OSDI models, xschem, Magic, netgen, KLayout, Icarus
+Verilog, GNU make and Python 3 with its venv module. `make venv`, on which `make check` and
 `make convert` depend, installs numpy, scipy, matplotlib and pytest, and
 `.ci/run` fails when a machine tool is missing.
 
@@ -162,21 +200,51 @@ before the bench's step marks, which keep the runs alive at ss_cold, added
 the goal missed, the function run stays outside CI.
 
 The table gives the Newton iterations and the CPU time of each
-whole-circuit run in the CI run on a clean clone of 6fa164d, eight runs
-side by side on 8 cores (about 2 ms an iteration there), and the
-allowance that `signoff/elebpsd.toml` gives it (iterations x 3.8 ms x
-1.25 at the slowest corner).
+whole-circuit run, eight runs side by side on 8 cores, with the CPU
+seconds per simulated microsecond and the allowance that
+`signoff/elebpsd.toml` gives the bench (iterations x 3.8 ms x 1.25 at the
+slowest corner). The tracking line comes from the CI run on a clean clone
+of 8e2d764 (arrays extracted), the power line from the `signoff sim` run
+of c1cb55a. This host took about 3.5 ms an iteration with eight runs, and
+the 1 fF node capacitance of c1cb55a cost 13 % to 43 % more CPU in 3 us
+copies of the decks (87 s against 65 s for tracking at tt) and little in
+the full tracking runs at ff_hot. The plan's
+ceiling of 1.3 s per simulated microsecond was set before the cost was
+counted in iterations (R17 revised); the counted goal is that of the table
+above.
 
-| bench | simulated | iterations, four corners | CPU per run | allowance |
-|---|---|---|---|---|
-| tracking (12 runs and 4 samples) | 146.2 us | 426,474 to 450,896 | 828 s to 925 s | 36 min |
-| testmode | 79.2 us | 237,658 to 247,762 | 395 s to 417 s | 20 min |
-| startup (2 ns step ceiling) | 60 us | 211,486 to 220,739 | 335 s to 340 s | 18 min |
-| power (tt) | 22 us | 76,066 | 134 s | 7 min |
-| function (`make long`, tt) | 657.2 us | 1,932,459 | 3131 s | outside CI |
+| bench | simulated | iterations | CPU per run | CPU per simulated us | allowance |
+|---|---|---|---|---|---|
+| tracking (13 of 16 runs, 8e2d764) | 146.2 us | 426,317 to 452,687 | 1441 s to 1620 s | 9.9 s to 11.1 s | 36 min |
+| tracking (ff_hot, c1cb55a) | 146.2 us | 440,372 to 444,082 | 1557 s to 1611 s | 10.6 s to 11.0 s | 36 min |
+| power (tt, c1cb55a) | 22 us | 77,709 | 293 s | 13.3 s | 7 min |
+| function (`make long`, tt, 5532df5, one run alone) | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
 
-The CI run on a clean clone of 6fa164d took 2263 s of wall time on 8 cores
-and ended in SIGNOFF OPEN (exit 0). A later one on b7ac320, whose changes
-since are documents, reason texts and labels, took 2185 s with the same
-figures. The rows still open are listed in
-`signoff/pending`.
+No CI run of this state went to its end. The run on a clean clone of
+8e2d764 ran the test command, the four drawn-cell configurations (SIGNOFF
+PASS each) and 13 of the 16 tracking runs, and lost its test-mode run at
+ss_hot on the first time step, which the 1 fF node capacitance of c1cb55a
+mends. The run on a clean clone of c1cb55a passed the tests and the array
+configurations and was stopped in the sign-off of the modulator, because
+on this host the whole run takes about 80 minutes (16 tracking runs of 26
+to 27 minutes in two waves, then the rest), more than was left of the
+session and beyond the 60 minutes that the plan gives CI on 8 cores. The
+three tracking runs at ff_hot of the `signoff sim` runs on c1cb55a took
+440,372 to 444,082 iterations and 1557 s to 1611 s each, within their
+36-minute allowance. The commits after c1cb55a change documents only. Between 8e2d764
+and c1cb55a the array scripts moved their shared code into
+`layout/common/`, and the layouts stayed the same shape for shape (KLayout
+XOR of every layer).
+
+## 5. Open items
+
+The rows and parts still open are listed in `signoff/pending`. The drawn
+OTA is signed off extracted in its own configuration, but the sign-off
+configuration keeps its schematic, because with its extraction the
+whole-circuit decks stopped on their first step at ff_hot and ss_hot (note
+"Whole-circuit starts with the extracted OTA"); those runs predate the
+1 fF node capacitance that cured the same stop with the arrays extracted.
+The switch resistance budgets are missed at slow MOS and 125 C (document
+"Crossing corners"), and 262 of 274 devices exceed an sg13_hv card limit
+at ff_hot (document "Device rating"). The model, the decimator's
+self-checking bench and flow, and the datasheet are not built yet.

@@ -2,16 +2,16 @@
 
 The kappa bench drives position 1 at full-scale dC into integrator 1 with its OTA, reads the summing node and the branch current 1 ns before each early fall of phi2 over eight cycles, fits the summing-node voltage to an offset, the branch current and v1 (the last term is the OTA's finite gain, which the model carries apart), and takes kappa as C_xin times the current term. The sense-node budget asks for w kappa of at most 1.5 % at every corner. The first cut misses it at every corner.
 
-The table gives w kappa of the first cut, from `signoff sim signoff/elebpsd.toml kappa` with the drawn OTA and arrays extracted and the input stage, clock and bias on their schematics.
+The table gives w kappa of the first cut, from `signoff sim signoff/elebpsd.toml kappa` on c1cb55a, with the arrays extracted and the OTA, input stage, clock and bias on their schematics.
 
 | corner | C_xin | kappa | w kappa |
 |---|---|---|---|
-| tt | 5.880 pF | 7.84 ns | 2.46 % |
-| ss_hot | 6.098 pF | 10.23 ns | 3.21 % |
-| ss_cold | 6.100 pF | 7.22 ns | 2.27 % |
-| ff_hot | 5.667 pF | 9.11 ns | 2.86 % |
+| tt | 5.894 pF | 7.57 ns | 2.38 % |
+| ss_hot | 6.112 pF | 9.93 ns | 3.12 % |
+| ss_cold | 6.114 pF | 7.05 ns | 2.21 % |
+| ff_hot | 5.681 pF | 8.77 ns | 2.76 % |
 
-With the OTA schematic instead of its extraction, tt gave 2.27 %. The input device of OTA1 has g_m = 2.15 mS at 118 uA (g_m/I_D = 18 per volt) at tt, and its output carries C_s2 (1.09 pF), the 0.50 pF load capacitor of the OTA cell and the CMFB capacitors against C_I1 = 2.73 pF, so the summing node needs i (1 + 2 C_L/C_I1)/g_m with a factor near 2.3.
+With the drawn OTA extracted as well, the same bench gave 2.46 %, 3.21 %, 2.27 % and 2.86 %. With every cell on its schematic, tt gave 2.27 %. The input device of OTA1 has g_m = 2.15 mS at 118 uA (g_m/I_D = 18 per volt) at tt, and its output carries C_s2 (1.09 pF), the 0.50 pF load capacitor of the OTA cell and the CMFB capacitors against C_I1 = 2.73 pF, so the summing node needs i (1 + 2 C_L/C_I1)/g_m with a factor near 2.3.
 
 ## Attempts
 
