@@ -221,7 +221,7 @@ above.
 | function (`make long`, tt, 5532df5, one run alone) | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
 
 No CI run of this state went to its end. The run on a clean clone of
-8e2d764 ran the test command, the four drawn-cell configurations (SIGNOFF
+8e2d764 ran the test command, the three array configurations (SIGNOFF
 PASS each) and 13 of the 16 tracking runs, and lost its test-mode run at
 ss_hot on the first time step, which the 1 fF node capacitance of c1cb55a
 mends. The run on a clean clone of c1cb55a passed the tests and the array
