@@ -41,11 +41,10 @@ why the drawn OTA is not used there yet). That view is called "arrays
 extracted" below. The figures come from `signoff sim` runs of each bench
 at each corner on the circuit and decks of c1cb55a, which puts 1 fF from
 every node to ground (`cshunt`), because no CI run of that state went to
-its end (section 4). Those runs held the tracking deck at ff_hot only, so
-the tracking rows at the other corners were not run in this state; the
-last figures of every corner are those of the CI run of b7ac320 (all
-cells on their schematics, no `cshunt`): 1.79, 0.45, 0.45 and 1.79 % of
-full scale, and 1.79 % for the four mismatch samples. The function run does not fit CI
+its end (section 4). The tracking deck ran at 11 of its 12 corner and dc
+points (not ss_hot at dc = 0.5), and the four mismatch samples were not
+run in this state; the CI run of b7ac320 (all cells on their schematics,
+no `cshunt`) gave 1.79 % of full scale for them. The function run does not fit CI
 and comes from `make long` at tt on the schematic of commit 5532df5. The
 power figure covers vdd and vddd while the modulator runs, and the vddd
 part holds the level shifters only, because the decimator runs as RTL in
@@ -58,7 +57,7 @@ Icarus.
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 71.2 | 71.6 | 71.3 | 71.1 | arrays extracted |
 | integrator_settling, integrator.settle_ns | at most 200 ns | 148.0 | 163.8 | 142.4 | 155.6 | arrays extracted |
 | startup, startup.settle_us | at most 50 us | 12.5 | 12.5 | 14.0 | 14.0 | arrays extracted |
-| i_tracking, tracking.i_err_pct_fs | at most 5 % FS | not run | not run | not run | 0.45 | arrays extracted |
+| i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | 0.45 | 0.45 | 0.45 | arrays extracted |
 | i_tracking_mismatch (4 samples) | at most 5 % FS | not run | | | | |
 | testmode_step, testmode.step_err_pct | at most 10 % | 0.74 | 3.94 | 2.37 | 2.00 | arrays extracted |
 | power, power.total_mw | at most 3.3 mW | 2.890 | | | | arrays extracted |
