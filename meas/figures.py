@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import words
+from meas import output, words
 
 # ======================================================================
 # Bench sensor and design scale
@@ -286,18 +286,14 @@ def main(argv=None):
     if args.figure in ("tracking", "fixed") and dc is None:
         parser.error(f"{args.figure} needs --dc or $SIGNOFF_DC")
 
-    try:
+    def compute():
         result = {}
         if args.figure != "start":
             result = _word_figures(args, dc, length)
         result["start_us"] = start_time(words.load_start(args.rundir / args.start_file)) * 1e6
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        return result
 
-    for name, value in result.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return output.report(compute)
 
 
 def _word_figures(args, dc, length):

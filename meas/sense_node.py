@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import output
+
 OMEGA     = 2.0 * math.pi * 500e3
 MIN_FALLS = 8
 
@@ -68,15 +70,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.rundir is None:
         parser.error("no RUNDIR and no $SIGNOFF_DIR")
-    try:
-        result = kappa(load_falls(args.rundir / "falls.txt"),
-                       load_capacitance(args.rundir / "cxin.txt"))
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return output.report(lambda: kappa(load_falls(args.rundir / "falls.txt"),
+                                       load_capacitance(args.rundir / "cxin.txt")))
 
 
 if __name__ == "__main__":
