@@ -15,24 +15,8 @@
 .include $ROOT/spice/int1.spice
 
 * ======================================================================
-* Supplies, references, clock and excitation
+* Excitation
 * ======================================================================
-Vdd    vdd     0 {vdd}
-Vss    vss     0 0
-Vcm    vcm_s   0 1.5
-Rcm    vcm_s   vcm 50
-Vcms   vcms_s  0 1.5
-Rcms   vcms_s  vcms 50
-Vrefp  vrefp_s 0 2.5
-Rrefp  vrefp_s vrefp 50
-Vrefn  vrefn_s 0 0.5
-Rrefn  vrefn_s vrefn 50
-Iref   vdd     ibias 10u
-Rref   vdd     ibias 10meg
-
-Vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
-Rclk   clk_s   clk 50
-
 * At 45 degrees the branch current at every fall of phi2 is 0.71 of its
 * peak, in the sign pattern + + - - of the carrier.
 Vexcp  excp_s  0 sin(1.5 1 500k 0 0 45)
@@ -68,17 +52,6 @@ XINT1  sum v1p v1n vcm vcm qb vrefp vrefn vcm nbias pbias ncas pcas
 Vqb    qb_s    0 pulse({vdd} 0 550n 2n 2n 498n 1u)
 Rqb    qb_s    qb 50
 
-* C_s2 of integrator 2 switched as in int2, plates a on a vcm stand-in
-Xcs2   s2pa s2pb s2na s2nb vcm vcm vcm vcm vss caps_int2
-Xspa1  s2pa vcm  ph2e ph2eb vdd vss swtg
-Xspa2  s2pa vcm  ph1  ph1b  vdd vss swtg
-Xsna1  s2na vcm  ph2e ph2eb vdd vss swtg
-Xsna2  s2na vcm  ph1  ph1b  vdd vss swtg
-Xspb1  s2pb v1n  ph2  ph2b  vdd vss swtg
-Xspb2  s2pb vcm  ph1  ph1b  vdd vss swtg
-Xsnb1  s2nb v1p  ph2  ph2b  vdd vss swtg
-Xsnb2  s2nb vcm  ph1  ph1b  vdd vss swtg
-
 * ======================================================================
 * The same input stage on a held summing node, for C_xin
 * ======================================================================
@@ -93,21 +66,7 @@ XINH   snsh refh resh excp excn xinh sumh sel0 sel1 test ph1 ph1b ph2 ph2b
 Vsumh  sumh_s  0 1.5 ac 1
 Rsumh  sumh_s  sumh 10
 
-* ======================================================================
-* Operating point
-* ======================================================================
-* The summing node and the CMFB output of integrator 1 have no DC path, and
-* the operating point fails without one. Two switches give them 10 Mohm
-* paths for the operating point and open at 1 ns.
-.model swdc sw vt=0.5 vh=0.1 ron=10meg roff=1e15
-Vdcon  dcon    0 pwl(0 1 1n 1 1.5n 0)
-Sdcs   v1n     sum       dcon 0 swdc
-Bcm1   cm1_dc  0 v = v(nbias) + 0.5 * (v(v1p) + v(v1n)) - v(vcm)
-Sdccm  cm1_dc  xint1.cm1 dcon 0 swdc
-
-.nodeset v(ph1)=0 v(ph1b)={vdd} v(ph1e)=0 v(ph1eb)={vdd}
-.nodeset v(ph2)={vdd} v(ph2b)=0 v(ph2e)={vdd} v(ph2eb)=0
-.nodeset v(sum)=1.5 v(v1p)=1.5 v(v1n)=1.5
+.include $ROOT/benches/int1_stage.spice
 
 .control
 set num_threads=1
