@@ -53,9 +53,24 @@ let okpos  = vector(4) * 0
 let state  = vector(2)
 
 * ======================================================================
-* per position
+* runs 0 to 3: the four positions with the sensing branch at mid-scale;
+* runs 4 and 5: the resistor position with the unselected sensing branch
+* at dC 0 and at full scale
 * ======================================================================
-foreach pos 0 1 2 3
+let z3re = vector(2)
+let z3im = vector(2)
+let okend = vector(2) * 0
+foreach run 0 1 2 3 4 5
+  set pos = $run
+  alterparam dc = 0.5
+  if $run = 4
+    set pos = 3
+    alterparam dc = 0
+  end
+  if $run = 5
+    set pos = 3
+    alterparam dc = 1
+  end
   if $pos = 0
     alterparam psel0 = 0
     alterparam psel1 = 0
@@ -74,27 +89,29 @@ foreach pos 0 1 2 3
   end
   reset
 
-  * phase state of the operating point
-  op
-  let state[0] = v(ph2) gt 0.9 * v(vdd) & v(ph1) lt 0.1 * v(vdd)
-
-  * R_on from xin to sum, phi2 state
-  if $pos = 0
-    let state[1] = v(xin) - v(sum)
-    alter ixin = 100u
+  if $run < 4
+    * phase state of the operating point
     op
-    let ron = (v(xin) - v(sum) - state[1]) / 100u
-    alter ixin = 0
-    if state[0] & ron gt 1 & ron lt 1e4
-      echo "ron_xin_ohm = $&ron"
-    else
-      echo "inmux: R_on measurement invalid"
-    end
-  end
+    let state[0] = v(ph2) gt 0.9 * v(vdd) & v(ph1) lt 0.1 * v(vdd)
 
-  * C_xin in the phi2 state, xin and sum driven together through Vsum
-  ac lin 1 500k 500k
-  let cxin[$pos] = -imag(i(vsum)) / omega
+    * R_on from xin to sum, phi2 state
+    if $pos = 0
+      let state[1] = v(xin) - v(sum)
+      alter ixin = 100u
+      op
+      let ron = (v(xin) - v(sum) - state[1]) / 100u
+      alter ixin = 0
+      if state[0] & ron gt 1 & ron lt 1e4
+        echo "ron_xin_ohm = $&ron"
+      else
+        echo "inmux: R_on measurement invalid"
+      end
+    end
+
+    * C_xin in the phi2 state, xin and sum driven together through Vsum
+    ac lin 1 500k 500k
+    let cxin[$pos] = -imag(i(vsum)) / omega
+  end
 
   * charge into sum in each phi2 window of cycles 4 to 7
   save vsum#branch
@@ -104,47 +121,31 @@ foreach pos 0 1 2 3
   meas tran q6 integ i(vsum) from=3.25u to=3.5u > /dev/null
   meas tran q7 integ i(vsum) from=3.75u to=4.0u > /dev/null
   let qsum = abs(q4) + abs(q5) + abs(q6) + abs(q7)
-  if state[0] & qsum gt 0
-    let okpos[$pos] = 1
-    let zre[$pos] = (q4 - q6) / 2
-    let zim[$pos] = (q7 - q5) / 2
-    let q4pc = q4 * 1e12
-    let q5pc = q5 * 1e12
-    let q6pc = q6 * 1e12
-    let q7pc = q7 * 1e12
-    echo "q_pos{$pos}_w0_pc = $&q4pc"
-    echo "q_pos{$pos}_w1_pc = $&q5pc"
-    echo "q_pos{$pos}_w2_pc = $&q6pc"
-    echo "q_pos{$pos}_w3_pc = $&q7pc"
-  else
-    echo "inmux: position $pos has no valid phase state or charge"
-  end
-  destroy all
-end
 
-* ======================================================================
-* resistor position with the unselected sensing branch at both ends
-* ======================================================================
-let z3re = vector(2)
-let z3im = vector(2)
-let okend = vector(2) * 0
-alterparam psel0 = 1
-alterparam psel1 = 1
-foreach end 0 1
-  alterparam dc = $end
-  reset
-  save vsum#branch
-  tran 1n 4u
-  meas tran q4 integ i(vsum) from=2.25u to=2.5u > /dev/null
-  meas tran q5 integ i(vsum) from=2.75u to=3.0u > /dev/null
-  meas tran q6 integ i(vsum) from=3.25u to=3.5u > /dev/null
-  meas tran q7 integ i(vsum) from=3.75u to=4.0u > /dev/null
-  if abs(q4) + abs(q5) + abs(q6) + abs(q7) gt 0
-    let okend[$end] = 1
-    let z3re[$end] = (q4 - q6) / 2
-    let z3im[$end] = (q7 - q5) / 2
+  if $run < 4
+    if state[0] & qsum gt 0
+      let okpos[$pos] = 1
+      let zre[$pos] = (q4 - q6) / 2
+      let zim[$pos] = (q7 - q5) / 2
+      let q4pc = q4 * 1e12
+      let q5pc = q5 * 1e12
+      let q6pc = q6 * 1e12
+      let q7pc = q7 * 1e12
+      echo "q_pos{$pos}_w0_pc = $&q4pc"
+      echo "q_pos{$pos}_w1_pc = $&q5pc"
+      echo "q_pos{$pos}_w2_pc = $&q6pc"
+      echo "q_pos{$pos}_w3_pc = $&q7pc"
+    else
+      echo "inmux: position $pos has no valid phase state or charge"
+    end
   else
-    echo "inmux: resistor position with dc = $end has no charge"
+    if qsum gt 0
+      let okend[$run - 4] = 1
+      let z3re[$run - 4] = (q4 - q6) / 2
+      let z3im[$run - 4] = (q7 - q5) / 2
+    else
+      echo "inmux: resistor position in run $run has no charge"
+    end
   end
   destroy all
 end
