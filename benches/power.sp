@@ -21,6 +21,7 @@
 * and gave none.
 .param wait_cycles = 24
 .param power_cycles = 20
+.csparam wait_cycles = {wait_cycles}
 .csparam row_count = {wait_cycles + power_cycles}
 .csparam t_from    = {wait_cycles * 500n}
 .csparam t_stop    = {(wait_cycles + power_cycles) * 500n}
@@ -74,28 +75,6 @@ end
 * regular 2 ns grid for the start rows
 linearize
 
-* one row a cycle from cycle 0: time, bit, OTA1 and OTA2 common modes less
-* vcm at the ends of ph1 and ph2
-let cm1 = 0.5 * (v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
-let cm2 = 0.5 * (v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
-let bitv = v(xdut.bit) / v(vdd)
-let k = 0
-while k < row_count
-  let n_ph1 = floor((k * 500n + 246n) / 2n + 0.5)
-  let n_bit = floor((k * 500n + 400n) / 2n + 0.5)
-  let n_ph2 = floor((k * 500n + 496n) / 2n + 0.5)
-  let t_k = time[n_bit]
-  let b_k = bitv[n_bit]
-  let a1_k = cm1[n_ph1]
-  let a2_k = cm2[n_ph1]
-  let c1_k = cm1[n_ph2]
-  let c2_k = cm2[n_ph2]
-  if k = 0
-    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" > start.txt
-  else
-    echo "$&t_k $&b_k $&a1_k $&a2_k $&c1_k $&c2_k" >> start.txt
-  end
-  let k = k + 1
-end
+source $ROOT/benches/rows.control
 .endc
 .end
