@@ -303,8 +303,8 @@ first netlists, with the fix that was made.
      - the half-scale dummy joins xin whenever sel0 is low, in positions 0
        and 2; spread 0.079 pF at tt
      - inmux bench, own row c_xin_spread
-   * - the sense-node loss is 2.38 % (w kappa) at tt and 3.12 % at ss_hot
-       with the first cut's OTA1 (g_m 2.15 mS per input device) and its
+   * - the sense-node loss is 2.39 % (w kappa) at tt and 3.17 % at ss_hot
+       (CI run of 09b9b50) with the first cut's OTA1 (g_m 2.15 mS per input device) and its
        output load, against the 1.5 % of the budget
      - serious
      - still open; three attempts (OTA1 at 0.58 mA, its load capacitors

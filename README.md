@@ -38,13 +38,11 @@ test capacitor are drawn and simulated extracted (Magic, capacitance
 only), and every other cell, the OTA among them, is simulated on its
 schematic with the wiring estimates of the levels above (section 5 says
 why the drawn OTA is not used there yet). That view is called "arrays
-extracted" below. The figures come from `signoff sim` runs of each bench
-at each corner on the circuit and decks of c1cb55a, which puts 1 fF from
-every node to ground (`cshunt`), because no CI run of that state went to
-its end (section 4). The tracking deck ran at 11 of its 12 corner and dc
-points (not ss_hot at dc = 0.5), and the four mismatch samples were not
-run in this state; the CI run of b7ac320 (all cells on their schematics,
-no `cshunt`) gave 1.79 % of full scale for them. The function run does not fit CI
+extracted" below. The figures come from the CI run (`.ci/run`) on a clean
+clone of 09b9b50, in which every row ran at every corner it names, the
+tracking deck at all 12 corner and dc points and in the four mismatch
+samples, and `signoff run` ended in `SIGNOFF OPEN` with only the rows of
+`signoff/pending` open. The function run does not fit CI
 and comes from `make long` at tt on the schematic of commit 5532df5. The
 power figure covers vdd and vddd while the modulator runs, and the vddd
 part holds the level shifters only, because the decimator runs as RTL in
@@ -58,22 +56,22 @@ Icarus.
 | integrator_settling, integrator.settle_ns | at most 200 ns | 148.0 | 163.8 | 142.4 | 155.6 | arrays extracted |
 | startup, startup.settle_us | at most 50 us | 12.5 | 12.5 | 14.0 | 14.0 | arrays extracted |
 | i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | 0.45 | 0.45 | 0.45 | arrays extracted |
-| i_tracking_mismatch (4 samples) | at most 5 % FS | not run | | | | |
+| i_tracking_mismatch, 4 samples at dc = 0.75 | at most 5 % FS | 0.45 in each | | | | arrays extracted |
 | testmode_step, testmode.step_err_pct | at most 10 % | 0.74 | 3.94 | 2.37 | 2.00 | arrays extracted |
 | power, power.total_mw | at most 3.3 mW | 2.890 | | | | arrays extracted |
-| logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL, `make test` in the CI run of c1cb55a |
+| logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL in Icarus |
 | function_tt, function.err_max_pct_fs | at most 5 % FS | 4.46 | | | | schematic, `make long` on 5532df5 |
 | sndr, ratiometric, model_agreement | see limits | not built | | | | model |
 
 The second table gives the rows of the project's own configuration, which
-hold the input-range and sense-node budgets of the design, from the
-`signoff sim` runs of c1cb55a (arrays extracted).
+hold the input-range and sense-node budgets of the design, from the same
+CI run (arrays extracted).
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | fixed_sensor, fixed_sensor.i_err_pct_fs (dc 0 and 1) | at most 5 % FS | | | 3.21 | 3.55 |
 | c_xin_spread, inmux.c_xin_spread_pf | at most 0.1 pF at tt | 0.079 | 0.074 | 0.072 | 0.106 |
-| sense_node_loss, kappa.w_kappa_pct | at most 1.5 % | 2.38 | 3.12 | 2.21 | 2.76 |
+| sense_node_loss, kappa.w_kappa_pct | at most 1.5 % | 2.39 | 3.17 | 2.21 | 2.77 |
 | u3_isolation, inmux.u3_change_pct_fs | at most 0.05 % FS | 0.0078 | 0.0086 | 0.0086 | 0.0071 |
 
 The third table gives the drawn cells. Each is signed off alone by its own
@@ -81,9 +79,7 @@ configuration of kind analog (DRC with the kit's KLayout deck, LVS by
 netgen, and its row simulated on the extracted netlist), and each ends in
 SIGNOFF PASS. The planted layout faults of the OTA (cascode gates on
 nbias) and of caps_int1 (the centre C_fb unit wired as C_I1) are caught by
-their rows. The arrays' figures come from the CI run on a clean clone of
-c1cb55a, which was stopped later in the sign-off of the modulator, and the
-OTA's from `signoff run signoff/ota.toml` in the same clone.
+their rows. The figures come from the same CI run.
 
 | cell | size | row, limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -198,42 +194,47 @@ before the bench's step marks, which keep the runs alive at ss_cold, added
 6 %. The note "CPU time of the whole modulator" records each attempt. With
 the goal missed, the function run stays outside CI.
 
-The table gives the Newton iterations and the CPU time of each
-whole-circuit run, eight runs side by side on 8 cores, with the CPU
-seconds per simulated microsecond and the allowance that
-`signoff/elebpsd.toml` gives the bench (iterations x 3.8 ms x 1.25 at the
-slowest corner). The tracking line comes from the CI run on a clean clone
-of 8e2d764 (arrays extracted), the power line from the `signoff sim` run
-of c1cb55a. This host took about 3.5 ms an iteration with eight runs, and
-the 1 fF node capacitance of c1cb55a cost 13 % to 43 % more CPU in 3 us
-copies of the decks (87 s against 65 s for tracking at tt) and little in
-the full tracking runs at ff_hot. The plan's
+The CI run (`.ci/run`) on a clean clone of 09b9b50, with an empty HOME on
+this host (8 cores), took 4799 s of wall time and 606.7 minutes of CPU;
+the modulator's rows took 4700 s of it, and the test command and the four
+cell configurations the other 99 s. That is above the 60 minutes
+that the plan gives CI on 8 cores. No work in it is duplicated: each row
+runs one word at each of its corner and dc points, as the limits name them
+(12 tracking points and 4 mismatch samples of 146.2 us, which take 72 % of
+the CPU), and each word starts after twice the slowest start of its deck.
+The one cut made is the start-up deck's step ceiling: it kept a 2 ns
+ceiling for its whole 60 us, and now holds 2 ns steps only over the first
+3 us, where the bench's step marks place them while the supply is below
+about 1 V, which took 18 % fewer iterations (178,229 against 217,674 at
+ff_hot) with the same figure at all four corners and at two more
+excitation phases at ss_cold. The rest of the excess is the cost per
+simulated microsecond, about 1.5 times the counted goal of the table above
+(`cpu` in `signoff/pending`); `signoff run` takes the tracking runs first,
+16 of them in two waves of 23 to 31 minutes, and the shorter runs after
+them.
+
+The table gives the Newton iterations and the CPU time of each run of the
+same CI run, eight runs side by side, with the CPU seconds per simulated
+microsecond and the allowance that `signoff/elebpsd.toml` gives the bench
+(iterations x 3.8 ms x 1.25 at the slowest corner). For the whole-circuit
+decks the CPU time is ngspice's own count; the block decks print none, and
+their times are those of the run folders (one thread each). The plan's
 ceiling of 1.3 s per simulated microsecond was set before the cost was
 counted in iterations (R17 revised); the counted goal is that of the table
 above.
 
-| bench | simulated | iterations | CPU per run | CPU per simulated us | allowance |
-|---|---|---|---|---|---|
-| tracking (13 of 16 runs, 8e2d764) | 146.2 us | 426,317 to 452,687 | 1441 s to 1620 s | 9.9 s to 11.1 s | 36 min |
-| tracking (ff_hot, c1cb55a) | 146.2 us | 440,372 to 444,082 | 1557 s to 1611 s | 10.6 s to 11.0 s | 36 min |
-| power (tt, c1cb55a) | 22 us | 77,709 | 293 s | 13.3 s | 7 min |
-| function (`make long`, tt, 5532df5, one run alone) | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
-
-No CI run of this state went to its end. The run on a clean clone of
-8e2d764 ran the test command, the three array configurations (SIGNOFF
-PASS each) and 13 of the 16 tracking runs, and lost its test-mode run at
-ss_hot on the first time step, which the 1 fF node capacitance of c1cb55a
-mends. The run on a clean clone of c1cb55a passed the tests and the array
-configurations and was stopped in the sign-off of the modulator, because
-on this host the whole run takes about 80 minutes (16 tracking runs of 26
-to 27 minutes in two waves, then the rest), more than was left of the
-session and beyond the 60 minutes that the plan gives CI on 8 cores. The
-three tracking runs at ff_hot of the `signoff sim` runs on c1cb55a took
-440,372 to 444,082 iterations and 1557 s to 1611 s each, within their
-36-minute allowance. The commits after c1cb55a change documents only. Between 8e2d764
-and c1cb55a the array scripts moved their shared code into
-`layout/common/`, and the layouts stayed the same shape for shape (KLayout
-XOR of every layer).
+| bench | runs | simulated | iterations | CPU per run | CPU per simulated us | allowance |
+|---|---|---|---|---|---|---|
+| tracking | 16 | 146.2 us | 419,739 to 450,434 | 1393 s to 1803 s | 9.5 s to 12.3 s | 36 min |
+| testmode | 4 | 79.2 us | 233,802 to 250,086 | 807 s to 925 s | 10.2 s to 11.7 s | 20 min |
+| startup | 4 | 60 us | 169,084 to 181,109 | 594 s to 760 s | 9.9 s to 12.7 s | 15 min |
+| fixed_sensor | 4 | 49.2 us | 156,703 to 158,045 | 516 s to 593 s | 10.5 s to 12.0 s | 13 min |
+| power | 1 | 22 us | 77,709 | 288 s | 13.1 s | 7 min |
+| inmux | 4 | 6 x 4 us | not printed | 177 s to 247 s | 7.4 s to 10.3 s | none set |
+| kappa | 4 | 6.02 us | not printed | 128 s to 161 s | 21 s to 27 s | none set |
+| integrator | 4 | 3.02 us | not printed | 48 s to 57 s | 16 s to 19 s | none set |
+| ota_loop, ota_ac | 4 each | AC only | not printed | 3 s to 45 s | | none set |
+| function (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
 
 ## 5. Open items
 

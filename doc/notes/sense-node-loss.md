@@ -13,6 +13,8 @@ The table gives w kappa of the first cut, from `signoff sim signoff/elebpsd.toml
 
 With the drawn OTA extracted as well, the same bench gave 2.46 %, 3.21 %, 2.27 % and 2.86 %. With every cell on its schematic, tt gave 2.27 %. The input device of OTA1 has g_m = 2.15 mS at 118 uA (g_m/I_D = 18 per volt) at tt, and its output carries C_s2 (1.09 pF), the 0.50 pF load capacitor of the OTA cell and the CMFB capacitors against C_I1 = 2.73 pF, so the summing node needs i (1 + 2 C_L/C_I1)/g_m with a factor near 2.3.
 
+The deck then took the supplies, the C_s2 load and the operating point from the include that the integrator deck shares, which adds the integrator deck's 10 fF of wiring on each C_s2 plate. The CI run of 09b9b50 gave 2.39 % at tt, 3.17 % at ss_hot, 2.21 % at ss_cold and 2.77 % at ff_hot.
+
 ## Attempts
 
 Each attempt was simulated on a copy of the kappa run and then taken back, because none meets the row at every corner.
