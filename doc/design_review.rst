@@ -332,9 +332,11 @@ first netlists, with the fix that was made.
        configuration (gain row and a planted layout fault, the schematic's
        cascode slip drawn in the layout), and the models configuration
        keeps its schematic; dropping the coupling capacitors under 0.1 fF
-       made the start worse
-     - 3 us copies of the tracking, test-mode and fixed-sensor decks at the
-       four corners
+       made the start worse; with 1 fF on every node, 21 of 27 short
+       starts go through and six at tt stop, and a 0.2 us supply ramp
+       starts those, which needs every deck's wait measured again
+     - 3 us copies of the tracking, test-mode, power and fixed-sensor
+       decks at the four corners
    * - at slow MOS and 125 C the switches miss their resistance budget,
        which the plan sets at ss_cold (swtg 1155 ohm at 1.5 V, the xin
        transfer switch 230.8 ohm, at ss_hot and ss_bcs)

@@ -93,8 +93,10 @@ The ratio errors are in percent. The plots `doc/ota_layout.png` and
 `doc/caps_layout.png` show the drawn cells.
 
 The tracking figure is the raw N = 8 word of the decimator, which moves
-in steps of 1.12 % of full scale, so the row is set by the word's
-quantisation and not by the loop, as a 20 us copy of the deck at ff_hot
+in steps of 1.12 % of full scale: at dc = 0.25 and 0.75 the design value
+lies 0.4 of a step from a word, which reads 0.45 %, and at dc = 0.5 the
+word is exact; each mismatch sample reads 0.45 % as well. The row is set
+by the word's quantisation and not by the loop, as a 20 us copy of the deck at ff_hot
 showed on the schematic (summing node within 0.9 mV of vcm before the fall
 of ph2, v1 within 0.81 V). The test-mode step is worst at ss_hot, where the
 OTA has its lowest g_m, and the shortfall is the gain of the charge
@@ -107,7 +109,21 @@ waveform of the integrator bench with the arrays and the OTA extracted
 off vcm, falls to 10 % of the step with a time constant of 12 ns to 15 ns,
 and then settles with a slower tail of 23 ns to 32 ns that sets the
 0.1 % time. The sense-node loss misses its budget at every corner; the
-note "Sense-node loss" gives the three attempts.
+note "Sense-node loss" gives the three attempts. The start-up figure is
+set by the bench's 10.1 us supply ramp and the loop's first cycles after
+it. A copy of the start-up deck at ss_cold that writes one row a cycle
+(schematic OTA, arrays extracted, run at 09b9b50) shows the output common
+modes pulled up to 0.88 V above vcm during the ramp, swinging to 0.16 V
+below it as the ramp ends, and returning into the 50 mV band by cycle 24
+(12 us) with a time constant of about 1.5 us (three cycles); the
+bitstream then stays high from cycle 18 to cycle 27 while v2 is positive,
+and its first fall, at 14.0 us, gives the figure. In the stability
+bench the lowest margin is integrator 1's in the phi1 state at every
+corner, the hold state with the largest feedback factor; the least, 71.9
+degrees at ff_hot, comes at a crossover of 63.9 MHz, below those of tt
+(73.1 MHz) and ss_cold (78.0 MHz), so there the phase of the OTA's higher
+poles and not the crossover sets it. The DC gain is lowest at ss_hot,
+76.9 dB, and 64.5 dB with one output held 0.8 V off vcm.
 
 ## 3. Use
 
@@ -240,10 +256,12 @@ above.
 
 The rows and parts still open are listed in `signoff/pending`. The drawn
 OTA is signed off extracted in its own configuration, but the sign-off
-configuration keeps its schematic, because with its extraction the
-whole-circuit decks stopped on their first step at ff_hot and ss_hot (note
-"Whole-circuit starts with the extracted OTA"); those runs predate the
-1 fF node capacitance that cured the same stop with the arrays extracted.
+configuration keeps its schematic, because with its extraction six of 27
+short starts of the whole-circuit decks stop on their first step, all at
+tt, even with the 1 fF node capacitance that cured the same stop with the
+arrays extracted (note "Whole-circuit starts with the extracted OTA"). A
+0.2 us supply ramp starts them; it moves every deck's start, so the waits
+have to be measured again first.
 The switch resistance budgets are missed at slow MOS and 125 C (document
 "Crossing corners"), and 262 of 274 devices exceed an sg13_hv card limit
 at ff_hot (document "Device rating"). The model, the decimator's
