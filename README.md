@@ -175,7 +175,7 @@ are written by one Magic script each in `layout/`, into `build/layout/`.
 `make layout` draws them, and `make check` does so before the sign-off.
 `make extracted` writes the OTA's extraction with its fingers merged into
 the schematic's devices, for the whole-circuit runs once they start with
-it (section 2).
+it (section 5).
 
 ```
 make layout
