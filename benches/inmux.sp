@@ -89,7 +89,7 @@ foreach run 0 1 2 3 4 5
   end
   reset
 
-  if $run < 4
+  if $run lt 4
     * phase state of the operating point
     op
     let state[0] = v(ph2) gt 0.9 * v(vdd) & v(ph1) lt 0.1 * v(vdd)
@@ -122,7 +122,7 @@ foreach run 0 1 2 3 4 5
   meas tran q7 integ i(vsum) from=3.75u to=4.0u > /dev/null
   let qsum = abs(q4) + abs(q5) + abs(q6) + abs(q7)
 
-  if $run < 4
+  if $run lt 4
     if state[0] & qsum gt 0
       let okpos[$pos] = 1
       let zre[$pos] = (q4 - q6) / 2
