@@ -91,7 +91,7 @@ convert: venv netlist rtl layout
 
 # the function run, which does not fit CI, at tt
 long: venv netlist rtl layout
-	signoff sim benches/long.toml function --corner tt --samples 0 --out build/long/function
+	signoff sim benches/long.toml function_long --corner tt --samples 0 --out build/long/function_long
 
 # Newton iterations of the tracking deck over 16 us after its wait, at
 # three corners side by side

@@ -14,7 +14,7 @@ shift 2
 thetas=("$@")
 [ ${#thetas[@]} -gt 0 ] || thetas=(25 115 205)
 jobs=${JOBS:-8}
-decks=(tracking testmode power startup function)
+decks=(tracking testmode power startup function_long)
 
 # the post line of a bench in the sign-off or the long-run configuration
 post_of() {
@@ -88,7 +88,7 @@ status=0
     else
       result="to the end"
     fi
-    theta=$(echo "$name" | sed -E 's/^[a-z]+_([0-9]+).*/\1/')
+    theta=$(echo "$name" | sed -E 's/^[a-z_]+_([0-9]+).*/\1/')
     echo "| $name | $theta | $corner | $result | ${iterations:-none} |"
   done
 } > "$out/table.md"

@@ -1,7 +1,7 @@
 * demodulated I of the sensing position against dC
 
 * ----------------------------------------------------------------------
-* tracking.sp  one raw N = 8 word at the sensing position
+* tracking.sp  one word at the sensing position
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/sensor_tracking.spice
@@ -19,6 +19,7 @@
 .param wait_cycles = 32
 .param word_cycles = 256
 .csparam wait_cycles = {wait_cycles}
+.csparam word_cycles = {word_cycles}
 .csparam row_count   = {wait_cycles + word_cycles + 2}
 .csparam t_stop      = {(wait_cycles + word_cycles + 2) * 500n + 1.2u}
 
@@ -60,23 +61,30 @@ end
 * regular 2 ns grid for the sample rows
 linearize
 
+* word length for the post script
+echo "$&word_cycles" > word.txt
+
 * word from the decimator
-let iw = (v(i0) + 2*v(i1) + 4*v(i2) + 8*v(i3) + 16*v(i4) + 32*v(i5) + 64*v(i6)
+* The decimator dumps its first N = 8 word 256 cycles after reset, so a
+* shorter run has no raw word and gives only the state-corrected one.
+if word_cycles >= 256
+  let iw = (v(i0) + 2*v(i1) + 4*v(i2) + 8*v(i3) + 16*v(i4) + 32*v(i5) + 64*v(i6)
 +      + 128*v(i7) + 256*v(i8) + 512*v(i9) + 1024*v(i10) + 2048*v(i11)
 +      - 4096*v(i12)) / v(vddd)
-let vth = v(vddd)[0] / 2
-let t_valid = -1
-meas tran t_valid when v(valid)=vth rise=1
-if t_valid > 0
-  let t_read = t_valid + 100n
-  let i_word = 1e9
-  meas tran i_word find iw at=t_read
-  if abs(i_word) < 4096
-    let i = i_word / 128
-    let i_err = abs(i - 0.70 * (v(dc_level)[0] - 0.5)) / 0.70 * 100
-    echo "i_word = $&i_word"
-    echo "i = $&i"
-    echo "i_err_pct_fs = $&i_err"
+  let vth = v(vddd)[0] / 2
+  let t_valid = -1
+  meas tran t_valid when v(valid)=vth rise=1
+  if t_valid > 0
+    let t_read = t_valid + 100n
+    let i_word = 1e9
+    meas tran i_word find iw at=t_read
+    if abs(i_word) < 4096
+      let i = i_word / 128
+      let i_err = abs(i - 0.70 * (v(dc_level)[0] - 0.5)) / 0.70 * 100
+      echo "i_word = $&i_word"
+      echo "i = $&i"
+      echo "i_err_pct_fs = $&i_err"
+    end
   end
 end
 

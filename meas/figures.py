@@ -93,8 +93,8 @@ def tracking(samples, dc, start=0, length=LENGTH):
     word_i, _ = words.corrected_words(samples.bits, samples.v2, start, length)
     i = words.normalized(word_i, length)
     return {
-        "i_corrected": i,
-        "i_corrected_err_pct_fs": abs(i - design_i(dc)) / SPAN * 100.0,
+        "i_corr": i,
+        "i_corr_err_pct_fs": abs(i - design_i(dc)) / SPAN * 100.0,
     }
 
 
@@ -221,6 +221,14 @@ def _scale(path):
         raise ValueError(f"{path}: {error}") from None
 
 
+def _word_cycles(path):
+    """The word length that the deck wrote, a whole number of carrier periods."""
+    value = _scale(path)
+    if value != int(value) or value < 4 or value % 4:
+        raise ValueError(f"{path}: a word of {value:g} cycles is not a whole number of carrier periods")
+    return int(value)
+
+
 def _environment_dc():
     # signoff passes an at= parameter as SIGNOFF_<NAME> to a post script
     for name in ("SIGNOFF_DC", "SIGNOFF_dc"):
@@ -246,6 +254,8 @@ def _parser():
     parser.add_argument("--nsel", type=int, default=0, help="word length code, N = 8 + nsel")
     parser.add_argument("--length", type=int,
                         help="word length in cycles, a multiple of 4, in place of --nsel")
+    parser.add_argument("--length-file", metavar="FILE",
+                        help="file in RUNDIR holding the word length that the deck ran, in place of --nsel")
     parser.add_argument("--swing", type=_finite, help="bit column swing, default its largest value")
     parser.add_argument("--dc", type=_finite,
                         help="fraction of dC full scale; tracking needs it (or $SIGNOFF_DC), "
@@ -276,11 +286,15 @@ def main(argv=None):
         parser.error("start is a row of the sample file, 0 or more")
     if args.expect is not None and args.table is not None:
         parser.error("function takes --expect or --table, not both")
+    if args.length is not None and args.length_file is not None:
+        parser.error("give --length or --length-file, not both")
     length = words.word_length(args.nsel) if args.length is None else args.length
 
     try:
         dc = args.dc if args.dc is not None else _environment_dc()
-    except ValueError as error:
+        if args.length_file is not None:
+            length = _word_cycles(args.rundir / args.length_file)
+    except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if args.figure in ("tracking", "fixed") and dc is None:

@@ -91,31 +91,31 @@ def test_tracking_known_answer(tmp_path, capsys):
     folder = tracking_file(tmp_path)
     code, values = run_main(capsys, "tracking", folder, "--dc", 1.0, "--start", 100)
     assert code == 0
-    assert values["i_corrected"] == 0.375
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
+    assert values["i_corr"] == 0.375
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
     assert values["start_us"] == pytest.approx(START_US, rel=1e-9)
 
     code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.375 / 0.70, "--start", 100)
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
 
     # the far end of the span reads the opposite sign
     code, values = run_main(capsys, "tracking", folder, "--dc", 0.0, "--start", 100)
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
 
     # the word starts at the given row, not at the first
     code, values = run_main(capsys, "tracking", folder, "--dc", 1.0)
-    assert values["i_corrected"] != 0.375
+    assert values["i_corr"] != 0.375
 
 
 def test_tracking_corrects_the_word_ends(tmp_path, capsys):
     folder = loop_samples(tmp_path, [(0.3, -0.1)])
     code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.3 / 0.70)
     assert code == 0
-    assert values["i_corrected"] == pytest.approx(0.3, abs=1e-12)
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+    assert values["i_corr"] == pytest.approx(0.3, abs=1e-12)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.0, abs=1e-9)
 
     code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 - 0.3 / 0.70)
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.6 / 0.70 * 100, rel=1e-9)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.6 / 0.70 * 100, rel=1e-9)
 
     # the raw word of the same bits misses 0.3 by its end terms
     samples = figures.words.load_samples(folder / "samples.txt")
@@ -127,7 +127,7 @@ def test_tracking_corrects_the_word_ends(tmp_path, capsys):
     table[:, 2] *= -1
     np.savetxt(folder / "samples.txt", table, fmt="%.12e")
     code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.3 / 0.70)
-    assert abs(values["i_corrected"] - 0.3) > 1e-3
+    assert abs(values["i_corr"] - 0.3) > 1e-3
 
 
 def test_tracking_takes_dc_from_the_run(tmp_path, capsys, monkeypatch):
@@ -136,13 +136,37 @@ def test_tracking_takes_dc_from_the_run(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     code, values = run_main(capsys, "tracking", "--start", 100)
     assert code == 0
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.025 / 0.70 * 100, rel=1e-6)
 
     code, values = run_main(capsys, "tracking", folder, "--dc", 0.0, "--start", 100)
-    assert values["i_corrected_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.725 / 0.70 * 100, rel=1e-6)
 
     monkeypatch.setenv("SIGNOFF_DC", "half")
     assert figures.main(["tracking", "--start", "100"]) != 0
+
+
+def test_tracking_takes_the_word_length_from_the_deck(tmp_path, capsys):
+    # a 64-cycle word of i = 0.3 followed by a 192-cycle word of i = -0.2
+    folder = loop_samples(tmp_path, [(0.3, 0.1), (-0.2, 0.0), (-0.2, 0.0), (-0.2, 0.0)], length=64)
+    (folder / "word.txt").write_text("64\n")
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.3 / 0.70, "--length-file", "word.txt")
+    assert code == 0
+    assert values["i_corr"] == pytest.approx(0.3, abs=1e-9)
+    assert values["i_corr_err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+
+    # 256 cycles read four different words: (0.3 - 0.6) / 4
+    (folder / "word.txt").write_text("256\n")
+    code, values = run_main(capsys, "tracking", folder, "--dc", 0.5 + 0.3 / 0.70, "--length-file", "word.txt")
+    assert code == 0
+    assert values["i_corr"] == pytest.approx(-0.075, abs=1e-9)
+
+    for text in ("", "64 64", "sixty-four", "62", "nan"):
+        (folder / "word.txt").write_text(text)
+        assert figures.main(["tracking", str(folder), "--dc", "1", "--length-file", "word.txt"]) != 0
+    (folder / "word.txt").unlink()
+    assert figures.main(["tracking", str(folder), "--dc", "1", "--length-file", "word.txt"]) != 0
+    with pytest.raises(SystemExit):
+        figures.main(["tracking", str(folder), "--dc", "1", "--length", "64", "--length-file", "word.txt"])
 
 
 def test_tracking_needs_its_arguments(tmp_path, capsys, monkeypatch):
@@ -496,7 +520,7 @@ def test_command_line_exit_codes(tmp_path):
     command = [sys.executable, "-m", "meas.figures", "tracking", str(folder), "--dc", "1", "--start", "100"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
-    assert "i_corrected_err_pct_fs = 3.57142857" in done.stdout
+    assert "i_corr_err_pct_fs = 3.57142857" in done.stdout
     assert "start_us = 3.9" in done.stdout
 
     (folder / "samples.txt").write_text("0 1 nan\n")

@@ -1,7 +1,7 @@
 * every position and the test mode, one word each
 
 * ----------------------------------------------------------------------
-* function.sp  positions 3, 2, 1, 2 with test, and 0
+* function_long.sp  positions 3, 2, 1, 2 with test, and 0
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/sensor_tracking.spice
