@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from meas import figures, words
+from model import blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "tracking.sp"
@@ -14,8 +15,6 @@ DECIMATOR = ROOT / "build" / "rtl" / "iq_decimator.vvp"
 
 INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?\$ROOT/(\S+?)['\"]?\s*$")
 SIM_ARGS = re.compile(r'sim_args=\["[^"]*iq_decimator\.vvp"\]')
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
-                           r".*no such vector.*|.*undefined parameter.*)$")
 
 
 # ======================================================================
@@ -64,10 +63,6 @@ def tracking_deck(header, netlist, dc, word_cycles, deck=DECK):
 # Run
 # ======================================================================
 
-def log_errors(text):
-    """The lines of an ngspice log that void its run."""
-    return [line.strip() for line in NGSPICE_ERROR.findall(text)]
-
 
 def run(folder, header, netlist, dc=1.0, word_cycles=64):
     """Run the tracking deck in folder; the state-corrected i of its word."""
@@ -88,19 +83,12 @@ def run(folder, header, netlist, dc=1.0, word_cycles=64):
     log.write_text(text)
     if done.returncode:
         raise ValueError(f"tracking run: ngspice exit status {done.returncode}; see {log}")
-    if errors := log_errors(text):
+    if errors := blocks.log_errors(text):
         raise ValueError(f"tracking run: {errors[0]}; see {log}")
     if "run stopped at" in text:
         raise ValueError(f"tracking run stopped early; see {log}")
 
     length = figures._word_cycles(folder / "word.txt")
     samples = words.load_samples(folder / "samples.txt", min_cycles=length + 2)
-    return figures.tracking(samples, dc, 0, length)["i_corr"], iterations(text)
+    return figures.tracking(samples, dc, 0, length)["i_corr"], blocks.iterations(text)
 
-
-def iterations(text):
-    """Newton iterations that rusage printed."""
-    found = re.findall(r"Total iterations\s*=\s*(\d+)", text)
-    if not found:
-        raise ValueError("the tracking run printed no iteration count")
-    return int(found[-1])

@@ -30,19 +30,3 @@ def test_deck_without_a_decimator_fails(tmp_path):
     deck.write_text("* title\nR1 a 0 1k\n.end\n")
     with pytest.raises(ValueError, match="decimator"):
         transistor.tracking_deck("h", "n", 1.0, 64, deck=deck)
-
-
-def test_log_errors():
-    clean = "Total iterations = 162206\nNote: no compatibility mode selected\n"
-    assert transistor.log_errors(clean) == []
-    assert transistor.log_errors(clean + "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")
-    assert transistor.log_errors("Error: no such vector v(xin)\n")
-    assert transistor.log_errors("Error on line 12 : undefined parameter [wait]\n")
-
-
-def test_iterations():
-    assert transistor.iterations("Total iterations = 12\nTotal iterations = 162206\n") == 162206
-    with pytest.raises(ValueError):
-        transistor.iterations("Total analysis time (seconds) = 3\n")
-    with pytest.raises(ValueError):
-        transistor.iterations("Total iterations = many\n")

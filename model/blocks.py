@@ -1,0 +1,522 @@
+# ----------------------------------------------------------------------
+# blocks.py  block runs and fits for the model parameters
+# ----------------------------------------------------------------------
+import argparse
+import contextlib
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT  = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+
+F_EXC         = 500e3
+C_OFF_DESIGN  = 2.25e-12
+R_VCM         = 50.0
+C_VCM         = 10e-9
+MIM_MISMATCH  = 0.01                # relative sigma times sqrt(area in um^2)
+NOISE_FROM_HZ = 1e3
+SETTLE_BAND   = (0.02, 2e-4)        # error of the step, fitted for tau
+
+KEYS = [
+    "corner", "temp_c", "vdd_v", "mim_scale",
+    "c_dac_f", "c_i1_f", "c_fb_f", "c_s2_f", "c_i2_f",
+    "ota1_gain_db", "ota2_gain_db",
+    "int1_tau_s", "int1_slew_v_per_s", "int1_window_s",
+    "int2_tau_s", "int2_slew_v_per_s", "int2_window_s",
+    "z_sum_re_ohm", "z_sum_im_ohm", "c_xin_chip_f",
+    "t_phi1_fall_s", "t_phi2_fall_s", "comparator_offset_v", "ota1_noise_v2",
+    "z_vcm_re_ohm", "z_vcm_im_ohm", "c_fb_sigma_rel", "c_dac_sigma_rel",
+]
+
+# figures that each deck prints, and the waveform file it writes
+DECK_FIGURES = {
+    "caps":        ["c_i1_f", "c_fb_f", "c_dac_f", "c_s2_f", "c_i2_f", "c_off_f"],
+    "ota_gain":    ["ota1_gain_db", "ota2_gain_db"],
+    "z_sum":       ["z_sum_re_ohm", "z_sum_im_ohm", "z_node_re_ohm", "z_node_im_ohm"],
+    "c_xin":       ["c_xin_pos0_f", "c_xin_pos1_f", "c_xin_pos2_f", "c_xin_pos3_f"],
+    "comparator":  ["comparator_offset_v", "comparator_hysteresis_v"],
+    "ota_noise":   [],
+    "clkgen":      [],
+    "int1_settle": [],
+    "int2_settle": [],
+}
+DECK_FILES = {
+    "ota_noise":   "ota_noise.txt",
+    "clkgen":      "clkgen.txt",
+    "int1_settle": "int1_settle.txt",
+    "int2_settle": "int2_settle.txt",
+}
+
+
+class BlockError(ValueError):
+    pass
+
+
+# ======================================================================
+# Decks and ngspice
+# ======================================================================
+
+LEVEL = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|"
+                   r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|can't find|could not find|"
+                   r"\.?meas(ure)?\s+\w+\s+\S+.*failed!|measure.*failed|Transient op started|"
+                   r"Nodeset on non-existent node")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
+def compose(deck_text, header, netlist, root=ROOT):
+    """A run deck: the title, the corner header, the netlist, the upper levels, then the body."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*") or not lines[0].strip("* \t"):
+        raise BlockError("the deck has no title line")
+    levels, body = [], []
+    for line in lines[1:]:
+        match = LEVEL.match(line)
+        if match:
+            levels.append(f'.include "{Path(root) / match[1]}"')
+        else:
+            body.append(line)
+    includes = [f'.include "{header}"', f'.include "{netlist}"', *levels]
+    return "\n".join([lines[0], *includes, *body]) + "\n"
+
+
+def log_errors(text):
+    """Lines that void a run. An operating point found only by the transient
+    fallback counts among them, because it can leave a latch metastable."""
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def figures(text, names):
+    """{name: value} for each expected 'name = number' line, which must appear once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            found.setdefault(match[1], []).append(match[2])
+    values = {}
+    for name in names:
+        seen = found.get(name, [])
+        if len(seen) != 1:
+            raise BlockError(f"{name} printed {len(seen)} times, expected once")
+        try:
+            value = float(seen[0])
+        except ValueError:
+            raise BlockError(f"{name} = '{seen[0]}' is not a number") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{name} = {value} is not finite")
+        values[name] = value
+    return values
+
+
+def iterations(text):
+    counts = ITERATIONS.findall(text)
+    if not counts:
+        raise BlockError("no 'Total iterations' line (rusage all)")
+    return sum(int(count) for count in counts)
+
+
+def run_deck(name, folder, header, netlist):
+    """Run one block deck in folder; its figures, iterations and CPU seconds."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(compose((DECKS / f"{name}.sp").read_text(), header, netlist))
+    if name in DECK_FILES:
+        (folder / DECK_FILES[name]).unlink(missing_ok=True)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    text = log.read_text(errors="replace")
+    errors = log_errors(text)
+    if errors:
+        raise BlockError(f"{errors[0]} (see {log})")
+    if done.returncode != 0:
+        raise BlockError(f"ngspice exit code {done.returncode} (see {log})")
+    values = figures(text, DECK_FIGURES[name])
+    return values, iterations(text), cpu
+
+
+# ======================================================================
+# Waveforms
+# ======================================================================
+
+def load_waveform(path, signals):
+    """time and the signals of a wrdata file of (time, value) column pairs."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"{path}: {error}") from None
+    if not text.strip():
+        raise BlockError(f"{path}: empty")
+    try:
+        table = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise BlockError(f"{path}: {error}") from None
+    if table.shape[1] != 2 * signals:
+        raise BlockError(f"{path}: {table.shape[1]} columns, expected {2 * signals}")
+    if len(table) < 10:
+        raise BlockError(f"{path}: {len(table)} rows")
+    if not np.all(np.isfinite(table)):
+        raise BlockError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0.0):
+        raise BlockError(f"{path}: time does not increase")
+    return time, [table[:, 2 * k + 1] for k in range(signals)]
+
+
+def crossing(time, wave, level, edge, after=0.0):
+    """First time after 'after' at which wave crosses level on a rising or falling edge."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is 'rise' or 'fall', not {edge!r}")
+    above = wave > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    for k in steps:
+        if (edge == "rise") != bool(above[k + 1]):
+            continue
+        t = time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
+        if t > after:
+            return float(t)
+    raise BlockError(f"no {edge} through {level:g} after {after:g} s")
+
+
+# ======================================================================
+# Fits
+# ======================================================================
+
+def settling(time, wave, t_start, t_end, band=SETTLE_BAND):
+    """Step, slew rate and tail time constant of a step response from t_start to t_end.
+
+    The slew rate is the mean slope from 30 % to 60 % of the step, which
+    leaves out the feedthrough at the phase edge. tau is the decay over the
+    last stretch in which the error against the value at t_end keeps one
+    sign, from band[0] of the step (or half its peak there) down to band[1].
+    """
+    if not t_start < t_end:
+        raise BlockError(f"the window {t_start:g} s to {t_end:g} s is empty")
+    grid = np.arange(t_start, t_end, 0.1e-9)
+    v = np.interp(grid, time, wave)
+    v_start, v_end = v[0], float(np.interp(t_end, time, wave))
+    step = v_end - v_start
+    if abs(step) < 1e-3:
+        raise BlockError(f"the step is {step:g} V")
+    error = (v - v_end) / step
+
+    # slew rate
+    progress = 1.0 + error
+    t30 = grid[np.argmax(progress >= 0.3)]
+    t60 = grid[np.argmax(progress >= 0.6)]
+    if not (progress >= 0.6).any() or t60 <= t30:
+        raise BlockError("the step response does not pass 30 % and 60 % of the step in order")
+    slew = 0.3 * abs(step) / (t60 - t30)
+
+    # tail after the last change of sign above the lower band
+    upper, lower = band
+    size = np.abs(error)
+    significant = np.nonzero(size > lower)[0]
+    if len(significant) == 0:
+        raise BlockError("the step response has no error above the fitted band")
+    signs = np.sign(error[significant])
+    changes = np.nonzero(signs[1:] != signs[:-1])[0]
+    first = significant[changes[-1] + 1] if len(changes) else 0
+    first += int(np.argmax(size[first:]))
+    inside = np.nonzero(size[first:] <= min(upper, size[first] / 2.0))[0]
+    if len(inside) == 0:
+        raise BlockError(f"the error never falls to {upper:g} of the step")
+    first += inside[0]
+    below = np.nonzero(size[first:] < lower)[0]
+    if len(below) == 0:
+        raise BlockError(f"the error never falls to {lower:g} of the step")
+    stop = first + below[0]
+    if grid[stop] - grid[first] < 5e-9:
+        raise BlockError("the tail of the step response is shorter than 5 ns")
+
+    # v = v_final + a exp(-t / tau), the final value free, because the value
+    # at t_end still carries the tail and would bend the fit
+    nanoseconds = (grid[first:stop] - grid[first]) * 1e9
+    slope, _ = np.polyfit(nanoseconds, np.log(size[first:stop]), 1)
+    if slope >= 0.0:
+        raise BlockError("the tail of the step response does not decay")
+    rate = tail_rate(nanoseconds, error[first:stop], -slope) * 1e9
+    return {"step_v": float(step), "slew_v_per_s": float(slew), "tau_s": float(1.0 / rate),
+            "tail_start_s": float(grid[first]), "tail_stop_s": float(grid[stop])}
+
+
+def tail_rate(x, y, guess):
+    """Rate r of y = c + a exp(-r x) by least squares, c and a solved for each r."""
+    def residual(rate):
+        design = np.column_stack((np.ones_like(x), np.exp(-rate * x)))
+        _, sums, _, _ = np.linalg.lstsq(design, y, rcond=None)
+        return sums[0] if len(sums) else 0.0
+
+    low, high = 0.2 * guess, 5.0 * guess
+    for _ in range(4):
+        rates = np.geomspace(low, high, 41)
+        best = int(np.argmin([residual(rate) for rate in rates]))
+        if best in (0, len(rates) - 1):
+            raise BlockError("the tail fit found no decay rate near the log-linear one")
+        low, high = rates[best - 1], rates[best + 1]
+    return float(rates[best])
+
+
+def noise_power(frequency, density, f_high, f_low=NOISE_FROM_HZ):
+    """Integral of density^2 (V^2/Hz) from f_low to f_high, log-log interpolated at the ends."""
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if np.any(np.diff(frequency) <= 0.0) or np.any(density <= 0.0):
+        raise BlockError("the noise spectrum is not a positive density on rising frequencies")
+    if not frequency[0] <= f_low < f_high <= frequency[-1]:
+        raise BlockError(f"{f_low:g} Hz to {f_high:g} Hz is outside the spectrum "
+                         f"({frequency[0]:g} Hz to {frequency[-1]:g} Hz)")
+    grid = np.geomspace(f_low, f_high, 2000)
+    psd = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
+    return float(np.trapezoid(psd, grid))
+
+
+def vcm_impedance(resistance=R_VCM, capacitance=C_VCM, frequency=F_EXC):
+    """The bench's vcm source, R to the reference with C to ground."""
+    return resistance / (1.0 + 2j * math.pi * frequency * resistance * capacitance)
+
+
+# ======================================================================
+# Capacitor array mismatch
+# ======================================================================
+
+PLATES = {("ci_top", "ci_bot"): "c_i1", ("fb_top", "fb_bot"): "c_fb", ("dac_top", "dac_bot"): "c_dac"}
+
+
+def _lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _microns(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(u)?", word.lower())
+    if not match:
+        raise BlockError(f"'{word}' is not a length")
+    value = float(match[1])
+    return value if match[2] else value * 1e6
+
+
+def array_areas(netlist_text, cell="caps_int1"):
+    """Total cap_cmim area in um^2 of C_I1, C_fb and C_dac in the netlist's caps_int1."""
+    inside, seen, areas = False, False, {name: 0.0 for name in PLATES.values()}
+    for line in _lines(netlist_text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            seen = seen or inside
+            continue
+        if keyword.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or "cap_cmim" not in [word.lower() for word in words]:
+            continue
+        nodes = tuple(word.lower() for word in words[1:3])
+        settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        name = PLATES.get(nodes) or PLATES.get(nodes[::-1])
+        if name is None:
+            continue
+        if "w" not in settings or "l" not in settings:
+            raise BlockError(f"{cell}: '{line.strip()}' has no w or l")
+        count = int(settings.get("m", "1"))
+        areas[name] += count * _microns(settings["w"]) * _microns(settings["l"])
+    if not seen:
+        raise BlockError(f"the netlist has no subcircuit {cell}")
+    for name, area in areas.items():
+        if area <= 0.0:
+            raise BlockError(f"{cell}: no cap_cmim of {name}")
+    return areas
+
+
+def ratio_sigma(area_a, area_b, coefficient=MIM_MISMATCH):
+    """Relative sigma of the ratio of two capacitors of independent mismatch."""
+    if area_a <= 0.0 or area_b <= 0.0:
+        raise BlockError("a capacitor area is not positive")
+    return coefficient * math.sqrt(1.0 / area_a + 1.0 / area_b)
+
+
+# ======================================================================
+# Parameters
+# ======================================================================
+
+def check(parameters):
+    """Every key of the parameter file, each a finite number (corner a name, C_xin four)."""
+    missing = [key for key in KEYS if key not in parameters]
+    if missing:
+        raise BlockError(f"missing {', '.join(missing)}")
+    for key in KEYS:
+        value = parameters[key]
+        if key == "corner":
+            if not isinstance(value, str) or not value:
+                raise BlockError(f"corner is {value!r}")
+        elif key == "c_xin_chip_f":
+            if len(value) != 4 or not all(math.isfinite(item) and item > 0.0 for item in value):
+                raise BlockError(f"c_xin_chip_f is {value!r}")
+        elif not math.isfinite(value):
+            raise BlockError(f"{key} is {value!r}")
+    return parameters
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+@contextlib.contextmanager
+def deck(name):
+    """Name the deck in any error of its run or fit."""
+    try:
+        yield
+    except BlockError as error:
+        raise BlockError(f"deck {name}: {error}") from None
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def block_runs(folder, header, netlist):
+    """Run every deck; {deck: figures}, {deck: (iterations, cpu seconds)}."""
+    results, costs = {}, {}
+    for name in DECK_FIGURES:
+        with deck(name):
+            values, count, cpu = run_deck(name, folder, header, netlist)
+        results[name], costs[name] = values, (count, cpu)
+        progress(f"blocks: {name:12s} {count:8d} iterations {cpu:7.1f} s")
+    return results, costs
+
+
+def phase_falls(time, ph1, ph2, half):
+    """Falls of ph1 and ph2 in the first cycle of a run whose clk rises at t = 0."""
+    t_phi1 = crossing(time, ph1, half, "fall", after=0.2e-6)
+    t_phi2 = crossing(time, ph2, half, "fall", after=0.45e-6)
+    if not t_phi1 < 0.35e-6 < t_phi2 < 0.6e-6:
+        raise BlockError(f"phase falls at {t_phi1:g} s and {t_phi2:g} s are not in the first cycle")
+    return t_phi1, t_phi2
+
+
+def transfer(time, wave, phase, early, half, after=0.0):
+    """Settling of an integrator in one transfer phase, with the window it has.
+
+    The final value is read 1 ns before the early copy of the phase falls,
+    where the next stage takes its sample.
+    """
+    rise = crossing(time, phase, half, "rise", after=after)
+    fall = crossing(time, phase, half, "fall", after=rise)
+    sample = crossing(time, early, half, "fall", after=rise) - 1e-9
+    result = settling(time, wave, rise, sample)
+    result["window_s"] = fall - rise
+    return result
+
+
+def parameters(folder, env, results):
+    """The parameter file of the corner from the block runs in folder.
+
+    ota1_noise_v2 is an estimate: the open-loop input-referred density of
+    OTA1 in phi2 integrated from 1 kHz to 1/(2 pi int1_tau_s), because
+    ngspice has no periodic noise analysis. z_sum is v(xin) - v(vcm) over
+    the current through the transfer switch, so it holds the switch and the
+    summing node but not the capacitance on xin, which c_xin_chip_f gives.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    half = vdd / 2.0
+    caps, gain, zsum, cxin = (results[name] for name in ("caps", "ota_gain", "z_sum", "c_xin"))
+
+    with deck("clkgen"):
+        time, (ph1, ph2) = load_waveform(folder / DECK_FILES["clkgen"], 2)
+        t_phi1_fall, t_phi2_fall = phase_falls(time, ph1, ph2, half)
+
+    # integrator 1 in phi2 of the first cycle, integrator 2 in phi1
+    with deck("int1_settle"):
+        time, (v1, ph2, ph2e) = load_waveform(folder / DECK_FILES["int1_settle"], 3)
+        int1 = transfer(time, v1, ph2, ph2e, half, after=0.1e-6)
+    with deck("int2_settle"):
+        time, (v2, ph1, ph1e) = load_waveform(folder / DECK_FILES["int2_settle"], 3)
+        int2 = transfer(time, v2, ph1, ph1e, half)
+
+    # OTA1 noise to the closed-loop bandwidth of integrator 1
+    with deck("ota_noise"):
+        frequency, (density,) = load_waveform(folder / DECK_FILES["ota_noise"], 1)
+        noise = noise_power(frequency, density, 1.0 / (2.0 * math.pi * int1["tau_s"]))
+
+    with deck("caps"):
+        areas = array_areas(Path(env["SIGNOFF_NETLIST"]).read_text())
+    z_vcm = vcm_impedance()
+
+    return check({
+        "corner":              env["SIGNOFF_CORNER"],
+        "temp_c":              float(env["SIGNOFF_TEMP"]),
+        "vdd_v":               vdd,
+        "mim_scale":           caps["c_off_f"] / C_OFF_DESIGN,
+        "c_dac_f":             caps["c_dac_f"],
+        "c_i1_f":              caps["c_i1_f"],
+        "c_fb_f":              caps["c_fb_f"],
+        "c_s2_f":              caps["c_s2_f"],
+        "c_i2_f":              caps["c_i2_f"],
+        "ota1_gain_db":        gain["ota1_gain_db"],
+        "ota2_gain_db":        gain["ota2_gain_db"],
+        "int1_tau_s":          int1["tau_s"],
+        "int1_slew_v_per_s":   int1["slew_v_per_s"],
+        "int1_window_s":       int1["window_s"],
+        "int2_tau_s":          int2["tau_s"],
+        "int2_slew_v_per_s":   int2["slew_v_per_s"],
+        "int2_window_s":       int2["window_s"],
+        "z_sum_re_ohm":        zsum["z_sum_re_ohm"],
+        "z_sum_im_ohm":        zsum["z_sum_im_ohm"],
+        "c_xin_chip_f":        [cxin[f"c_xin_pos{k}_f"] for k in range(4)],
+        "t_phi1_fall_s":       t_phi1_fall,
+        "t_phi2_fall_s":       t_phi2_fall,
+        "comparator_offset_v": results["comparator"]["comparator_offset_v"],
+        "ota1_noise_v2":       noise,
+        "z_vcm_re_ohm":        z_vcm.real,
+        "z_vcm_im_ohm":        z_vcm.imag,
+        "c_fb_sigma_rel":      ratio_sigma(areas["c_fb"], areas["c_i1"]),
+        "c_dac_sigma_rel":     ratio_sigma(areas["c_dac"], areas["c_i1"]),
+    })
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.blocks")
+    parser.add_argument("output", type=Path, help="parameter file to write (JSON)")
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"]) / "blocks"
+        folder.mkdir(parents=True, exist_ok=True)
+        results, _ = block_runs(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        values = parameters(folder, env, results)
+    except (BlockError, OSError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(json.dumps(values, indent=2, allow_nan=False) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,350 @@
+# ----------------------------------------------------------------------
+# test_blocks.py  fits and checks of the model's block runs
+# ----------------------------------------------------------------------
+import json
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks
+
+CASES = Path(__file__).parent / "cases" / "blocks"
+UNIT  = 13.44 * 13.44                    # um^2 of one array unit
+HALF  = 1.65
+
+
+# ======================================================================
+# Synthetic waveforms
+# ======================================================================
+
+def step_response(slew=2e7, tau=20e-9, step=1.8, jump=0.0, start=260e-9, stop=500e-9):
+    """Slew-limited ramp into a single pole, with an optional jump at the start."""
+    time = np.arange(0.0, stop, 0.05e-9)
+    t = time - start
+    ramp_end = max(abs(step) - slew * tau - abs(jump), 0.0) / slew
+    direction = math.copysign(1.0, step)
+    v = np.where(t < ramp_end, jump + direction * slew * t,
+                 step - direction * slew * tau * np.exp(-(t - ramp_end) / tau))
+    v = np.where(t < 0.0, 0.0, v)
+    return time, v - 0.9 * direction
+
+
+def pulse(time, rise, fall, edge=1e-9):
+    """0 to 2 HALF between rise and fall, with linear edges."""
+    up = np.clip((time - rise) / edge + 0.5, 0.0, 1.0)
+    down = np.clip((time - fall) / edge + 0.5, 0.0, 1.0)
+    return 2 * HALF * (up - down)
+
+
+def phases(stop=520e-9):
+    """ph1 and ph2 of the first cycle, clk rising at t = 0 from the phi2 state."""
+    time = np.arange(0.0, stop, 0.1e-9)
+    ph1 = pulse(time, 11e-9, 253.4e-9)
+    ph2 = pulse(time, -1e-6, 3.4e-9) + pulse(time, 260.9e-9, 503.4e-9)
+    return time, ph1, ph2
+
+
+# ======================================================================
+# Crossings and phase falls
+# ======================================================================
+
+def test_crossing_edges_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert blocks.crossing(time, wave, 1.0, "rise") == pytest.approx(0.5)
+    assert blocks.crossing(time, wave, 1.0, "fall") == pytest.approx(2.5)
+    assert blocks.crossing(time, wave, 0.5, "fall") == pytest.approx(2.75)
+    with pytest.raises(blocks.BlockError):
+        blocks.crossing(time, wave, 1.0, "rise", after=1.0)
+    with pytest.raises(ValueError):
+        blocks.crossing(time, wave, 1.0, "up")
+
+
+def test_phase_falls_known_answer():
+    time, ph1, ph2 = phases()
+    t_phi1, t_phi2 = blocks.phase_falls(time, ph1, ph2, HALF)
+    assert t_phi1 == pytest.approx(253.4e-9, abs=0.05e-9)
+    assert t_phi2 == pytest.approx(503.4e-9, abs=0.05e-9)
+
+
+def test_swapped_phases_fail():
+    time, ph1, ph2 = phases()
+    with pytest.raises(blocks.BlockError):
+        blocks.phase_falls(time, ph2, ph1, HALF)
+
+
+# ======================================================================
+# Settling
+# ======================================================================
+
+def test_slew_and_tau_known_answer():
+    time, v = step_response()
+    result = blocks.settling(time, v, 260e-9, 499e-9)
+    assert result["step_v"] == pytest.approx(1.8, rel=1e-4)
+    assert result["slew_v_per_s"] == pytest.approx(2e7, rel=1e-3)
+    assert result["tau_s"] == pytest.approx(20e-9, rel=0.02)
+
+
+def test_feedthrough_is_not_taken_for_slew():
+    time, v = step_response(jump=0.3)
+    result = blocks.settling(time, v, 260e-9, 499e-9)
+    assert result["slew_v_per_s"] == pytest.approx(2e7, rel=1e-3)
+
+
+def test_falling_step_and_other_values():
+    time, v = step_response(slew=4e7, tau=10e-9, step=-1.2)
+    result = blocks.settling(time, v, 260e-9, 499e-9)
+    assert result["step_v"] == pytest.approx(-1.2, rel=1e-4)
+    assert result["slew_v_per_s"] == pytest.approx(4e7, rel=1e-3)
+    assert result["tau_s"] == pytest.approx(10e-9, rel=0.02)
+
+
+def test_tail_after_overshoot():
+    # a fast pole to the final value and a small opposite slow one
+    time = np.arange(0.0, 300e-9, 0.05e-9)
+    v = 1.0 - np.exp(-time / 5e-9) + 0.01 * np.exp(-time / 30e-9)
+    result = blocks.settling(time, v, 0.0, 299e-9)
+    assert result["tau_s"] == pytest.approx(30e-9, rel=0.05)
+    assert result["tail_start_s"] > 40e-9
+
+
+@pytest.mark.parametrize("window", [(300e-9, 300e-9), (400e-9, 300e-9)])
+def test_empty_window_fails(window):
+    time, v = step_response()
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(time, v, *window)
+
+
+def test_flat_and_unsettled_responses_fail():
+    time = np.arange(0.0, 500e-9, 0.1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(time, np.full_like(time, 1.5), 260e-9, 499e-9)
+    time, v = step_response(tau=200e-9, slew=1e9)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(time, v, 260e-9, 499e-9)
+
+
+def test_transfer_window_and_sample():
+    time, v = step_response(stop=520e-9)
+    phase = pulse(time, 260e-9, 503e-9)
+    early = pulse(time, 260e-9, 497e-9)
+    result = blocks.transfer(time, v, phase, early, HALF)
+    assert result["window_s"] == pytest.approx(243e-9, abs=0.05e-9)
+    assert result["tau_s"] == pytest.approx(20e-9, rel=0.02)
+
+
+# ======================================================================
+# Noise, impedance and mismatch
+# ======================================================================
+
+def test_noise_power_white_and_flicker():
+    frequency = np.geomspace(1e3, 1e9, 121)
+    white = np.full_like(frequency, 5e-9)
+    assert blocks.noise_power(frequency, white, 1e7) == pytest.approx(25e-18 * (1e7 - 1e3), rel=1e-4)
+
+    # 1/f density: S = a / f integrates to a ln(f2 / f1)
+    flicker = np.sqrt(1e-14 / frequency)
+    assert blocks.noise_power(frequency, flicker, 1e5) == pytest.approx(1e-14 * math.log(100), rel=1e-4)
+
+
+def test_noise_outside_spectrum_fails():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_power(frequency, np.full_like(frequency, 5e-9), 1e9)
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_power(frequency, -np.ones_like(frequency), 1e7)
+
+
+def test_vcm_impedance():
+    z = blocks.vcm_impedance()
+    assert z.real == pytest.approx(14.420, abs=1e-3)
+    assert z.imag == pytest.approx(-22.651, abs=1e-3)
+    assert blocks.vcm_impedance(100.0, 10e-9).real == pytest.approx(100 / (1 + math.pi ** 2), rel=1e-9)
+
+
+def test_array_areas_extracted():
+    areas = blocks.array_areas((CASES / "caps_int1.spice").read_text())
+    assert areas["c_i1"] == pytest.approx(10 * UNIT)
+    assert areas["c_fb"] == pytest.approx(5 * UNIT)
+    assert areas["c_dac"] == pytest.approx(2 * UNIT)
+
+
+def test_array_areas_schematic_multiplier():
+    areas = blocks.array_areas((CASES / "caps_int1_schematic.spice").read_text())
+    assert (areas["c_i1"], areas["c_fb"], areas["c_dac"]) == pytest.approx((10 * UNIT, 5 * UNIT, 2 * UNIT))
+
+
+@pytest.mark.parametrize("name", ["caps_int1_no_dac.spice", "ngspice_ok.log"])
+def test_array_areas_incomplete_fail(name):
+    with pytest.raises(blocks.BlockError):
+        blocks.array_areas((CASES / name).read_text())
+
+
+def test_ratio_sigma():
+    # 1 % / sqrt(area) for each capacitor, added in quadrature
+    expected = 0.01 * math.sqrt(1 / (5 * UNIT) + 1 / (10 * UNIT))
+    assert blocks.ratio_sigma(5 * UNIT, 10 * UNIT) == pytest.approx(expected, rel=1e-12)
+    assert blocks.ratio_sigma(10 * UNIT, 5 * UNIT) == pytest.approx(expected, rel=1e-12)
+    assert blocks.ratio_sigma(2 * UNIT, 10 * UNIT) > expected
+    with pytest.raises(blocks.BlockError):
+        blocks.ratio_sigma(0.0, UNIT)
+
+
+# ======================================================================
+# ngspice decks and logs
+# ======================================================================
+
+def test_compose_order_and_levels():
+    deck = "* title line\n.include $ROOT/spice/int1.spice\nR1 a 0 1k\n.end\n"
+    text = blocks.compose(deck, "/run/header.spice", "/run/cells.spice", root="/repo")
+    lines = text.splitlines()
+    assert lines[:4] == ["* title line", '.include "/run/header.spice"', '.include "/run/cells.spice"',
+                         '.include "/repo/spice/int1.spice"']
+    assert lines[4:] == ["R1 a 0 1k", ".end"]
+    with pytest.raises(blocks.BlockError):
+        blocks.compose("R1 a 0 1k\n", "h", "n")
+
+
+def test_every_deck_has_a_title_and_no_netlist_of_its_own():
+    for name in blocks.DECK_FIGURES:
+        text = (blocks.DECKS / f"{name}.sp").read_text()
+        assert text.startswith("* ") and "build/netlist" not in text, name
+        assert "rusage all" in text and "num_threads=1" in text, name
+
+
+def test_log_figures_and_iterations():
+    text = (CASES / "ngspice_ok.log").read_text()
+    assert blocks.log_errors(text) == []
+    values = blocks.figures(text, ["ota1_gain_db", "ota2_gain_db"])
+    assert values == {"ota1_gain_db": 78.2058, "ota2_gain_db": 78.2057}
+    assert blocks.iterations(text) == 959
+
+
+@pytest.mark.parametrize("name", ["ngspice_timestep.log", "ngspice_failed_measure.log", "ngspice_transient_op.log"])
+def test_log_errors_found(name):
+    assert blocks.log_errors((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("text", ["", "a_db = \n", "a_db = 1\na_db = 2\n", "a_db = nan\n", "a_db = x1\n"])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(text, ["a_db"])
+
+
+def test_missing_iterations_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.iterations("a_db = 1\n")
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n" * 20, "1 2\n" * 20, "1 x 2 3\n" * 20, "1 nan 1 2\n" * 20])
+def test_garbled_waveform_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.load_waveform(path, 2)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.load_waveform(tmp_path / "none.txt", 1)
+
+
+# ======================================================================
+# Parameter file and the runner
+# ======================================================================
+
+def test_check_needs_every_key():
+    values = json.loads((Path(__file__).parent / "cases" / "blocks" / "parameters.json").read_text())
+    assert blocks.check(dict(values)) == values
+    for key in ("ota1_noise_v2", "corner"):
+        broken = dict(values)
+        del broken[key]
+        with pytest.raises(blocks.BlockError):
+            blocks.check(broken)
+    broken = dict(values, int1_tau_s=math.nan)
+    with pytest.raises(blocks.BlockError):
+        blocks.check(broken)
+    broken = dict(values, c_xin_chip_f=values["c_xin_chip_f"][:3])
+    with pytest.raises(blocks.BlockError):
+        blocks.check(broken)
+
+
+def test_runner_without_environment_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert blocks.main([str(tmp_path / "out.json")]) == 1
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_runner_stops_on_ngspice_error(tmp_path, monkeypatch, capsys):
+    # a stand-in ngspice that stops as a failed transient does
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'Total iterations = 10'\n"
+                                  "echo 'doAnalyses: TRAN:  Timestep too small; time = 3e-07'\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    for name, value in (("HEADER", "h.spice"), ("NETLIST", "cells.spice"), ("DIR", tmp_path),
+                        ("CORNER", "tt"), ("TEMP", "27"), ("VDD", "3.3")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert blocks.main([str(tmp_path / "out.json")]) == 1
+    assert "deck caps" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+
+
+def write_runs(folder):
+    """Waveform files of the four waveform decks, in wrdata's column pairs."""
+    time, ph1, ph2 = phases()
+    np.savetxt(folder / "clkgen.txt", np.column_stack((time, ph1, time, ph2)))
+    time, v = step_response(stop=520e-9)
+    np.savetxt(folder / "int1_settle.txt", np.column_stack(
+        (time, v, time, pulse(time, 260e-9, 503e-9), time, pulse(time, 260e-9, 497e-9))))
+    time, v = step_response(slew=4e7, tau=10e-9, step=1.36, start=11e-9, stop=270e-9)
+    np.savetxt(folder / "int2_settle.txt", np.column_stack(
+        (time, v, time, pulse(time, 11e-9, 253e-9), time, pulse(time, 11e-9, 249e-9))))
+    frequency = np.geomspace(1e3, 1e9, 121)
+    np.savetxt(folder / "ota_noise.txt", np.column_stack((frequency, np.full_like(frequency, 6e-9))))
+
+
+RESULTS = {
+    "caps":       {"c_i1_f": 2.745e-12, "c_fb_f": 1.3727e-12, "c_dac_f": 5.491e-13,
+                   "c_s2_f": 1.098e-12, "c_i2_f": 5.491e-13, "c_off_f": 2.4750e-12},
+    "ota_gain":   {"ota1_gain_db": 78.2, "ota2_gain_db": 78.1},
+    "z_sum":      {"z_sum_re_ohm": 1411.0, "z_sum_im_ohm": -35.0},
+    "c_xin":      {f"c_xin_pos{k}_f": value for k, value in enumerate((5.6e-12, 3.2e-12, 3.5e-12, 5.4e-12))},
+    "comparator": {"comparator_offset_v": 1e-4},
+}
+
+
+def environment_of(netlist):
+    return {"SIGNOFF_VDD": "3.3", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_NETLIST": str(netlist)}
+
+
+def test_parameters_from_runs(tmp_path):
+    write_runs(tmp_path)
+    values = blocks.parameters(tmp_path, environment_of(CASES / "caps_int1.spice"), RESULTS)
+    assert list(values) == blocks.KEYS
+    assert values["mim_scale"] == pytest.approx(1.1)
+    assert values["t_phi1_fall_s"] == pytest.approx(253.4e-9, abs=0.05e-9)
+    assert values["t_phi2_fall_s"] == pytest.approx(503.4e-9, abs=0.05e-9)
+    assert values["int1_tau_s"] == pytest.approx(20e-9, rel=0.02)
+    assert values["int2_tau_s"] == pytest.approx(10e-9, rel=0.02)
+    assert values["int1_slew_v_per_s"] == pytest.approx(2e7, rel=1e-3)
+    assert values["int2_slew_v_per_s"] == pytest.approx(4e7, rel=1e-3)
+    assert values["int1_window_s"] == pytest.approx(243e-9, abs=0.05e-9)
+    assert values["int2_window_s"] == pytest.approx(242e-9, abs=0.05e-9)
+    bandwidth = 1 / (2 * math.pi * values["int1_tau_s"])
+    assert values["ota1_noise_v2"] == pytest.approx(36e-18 * (bandwidth - 1e3), rel=1e-3)
+    assert values["c_xin_chip_f"] == [5.6e-12, 3.2e-12, 3.5e-12, 5.4e-12]
+    assert values["c_dac_sigma_rel"] == pytest.approx(0.01 * math.sqrt(1 / (2 * UNIT) + 1 / (10 * UNIT)))
+
+
+@pytest.mark.parametrize("name", ["clkgen.txt", "int1_settle.txt", "int2_settle.txt", "ota_noise.txt"])
+def test_parameters_name_the_deck_of_a_missing_run(tmp_path, name):
+    write_runs(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(blocks.BlockError, match=f"deck {name[:-4]}"):
+        blocks.parameters(tmp_path, environment_of(CASES / "caps_int1.spice"), RESULTS)
