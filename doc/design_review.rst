@@ -174,6 +174,144 @@ been made.
        clock generator and other cells of the deck are on their
        schematics, and the README gives the view of each part
      - the report's view column
+   * - R24
+     - every sample of i_tracking_mismatch read 0.45 %, the quantisation
+       of the raw N = 8 word, whatever the mismatch
+     - serious
+     - the row reads the state-corrected i of a 64-cycle word at
+       dc = 0.75 (tracking.i_corr_err_pct_fs) in 8 samples, held to 2.8 %
+     - i_tracking_mismatch in CI, eight figures in ``spec/values.csv``;
+       two samples at tt outside CI gave 0.059 % and 0.157 %
+   * - R25
+     - the agreement compared two whole N = 8 words, a 146 us transistor
+       run at each corner
+     - moderate
+     - the agreement compares state-corrected 64-cycle words, a 49.7 us
+       transistor run of the tracking deck at dc = 1
+     - agreement bench at every corner; ``tests/test_model.py`` fails a
+       model copy whose gain is 6 % off
+   * - R26
+     - the clock generator's delay nodes go 0.60 V to 0.93 V below
+       ground, and comparator and bit-register nodes overshoot the rail
+     - serious
+     - not made yet (delay-node PMOS to the supply side of each NOR
+       stack, comparator pair at 0.6 um, balanced gates); listed as
+       soa_shorten
+     - cell benches' lowest and highest node (pending)
+   * - R27
+     - the sense-node loss differs between positions with a separate
+       sensor at a MIM corner, so it becomes a square law in the reading
+     - serious
+     - the model carries the loss per position, C_xin of that position
+       with the fixed sensor's plain capacitors and the chip's part at the
+       corner's MIM scale; halving OTA1's summing-node impedance is not
+       made yet (sense_node_loss pending)
+     - model.ratio_err_pct_fs and model.square_law_pct_fs at every
+       corner; ``tests/test_model.py`` gives the square-law term a known
+       answer
+   * - R28
+     - every whole-circuit deck starts at full supply with ``uic``
+     - serious
+     - not made yet; listed with the OTA extraction (ota_in_modulator)
+     - every whole-circuit row with the resonator extracted (pending)
+   * - R29
+     - the resistor position's I word carries the common phase
+     - note
+     - none in the circuit; the datasheet gives the phase that the raw
+       words assume
+     - function_long by ``make long``
+   * - R30
+     - a fault in a cell that runs extracted changes nothing that runs
+     - serious
+     - the model's circuit fault is in the bias cell, which stays on its
+       schematic (the ncas diode drawn 20 um wide); the OTA schematic
+       fault stays until the OTA gets its layout key
+     - the faults check in CI
+   * - R31
+     - the single 657 us function run does not fit CI
+     - serious
+     - the locked row runs five steps of 146 us (sequence_step); the
+       function deck is rebuilt for it with the resonator extracted, and
+       until then the row stays pending with the figure of the single run
+     - function_tt (pending)
+   * - R32
+     - CI had no host budget, and the model fault reran long benches
+     - serious
+     - ``.ci/run`` prints the core count and stops on fewer than 8; the
+       model and agreement benches take their parameters from AC runs,
+       .op and .noise and the shortest transients; the model fault aims
+       at a bench without a whole-circuit run
+     - CI wall time and the cost table of the README
+   * - R33
+     - the tracking deck voided its run at 64 cycles, because the
+       decimator dumps first after 256
+     - moderate
+     - the deck measures the raw word only for a word of 256 cycles or
+       more and writes its word length for the post script, which prints
+       tracking.i_corr_err_pct_fs
+     - i_tracking and i_tracking_mismatch in CI;
+       ``tests/test_figures.py``
+   * - R34
+     - a state-corrected mismatch row at 5 % would pass 2.2 % more analog
+       error than the raw-word row
+     - moderate
+     - the row is held to 2.8 %
+     - i_tracking_mismatch in CI
+   * - R35
+     - the agreement cannot see the square-law loss, because the tracking
+       sensor follows the MIM corner
+     - moderate
+     - the model's fixed-sensor i at dc = 0 and 1 is compared with the
+       fixed_sensor bench of the same CI run at ss_cold and ff_hot
+     - the README's comparison table; ``tests/test_model.py``
+   * - R36
+     - the single function run and the five-step row shared a bench name
+     - moderate
+     - the single run is its own deck and bench, function_long
+     - ``make long``
+   * - R37
+     - a fault aimed at a row that already fails catches nothing
+     - moderate
+     - the model fault aims at spec:sndr
+     - the faults check in CI
+   * - R38
+     - the project cannot give a locked row out_of_reach
+     - moderate
+     - such a row stays in ``signoff/pending`` with its best figure and
+       its attempts in ``doc/notes/``
+     - ``signoff run --release`` at the last step
+   * - R39
+     - the SNDR row is at -3 dBFS of the modulator, not at the sensor's
+       full scale
+     - moderate
+     - the model bench also prints model.sndr_dcfs_db (|i| = 0.35) and
+       model.noise_ff, the in-band noise referred to dC full scale
+     - model bench at every corner
+   * - R40
+     - 20 mV of vdd ripple at fs/4 moves the word by 2.5 % of full scale
+     - serious
+     - not made yet; a supply-rejection target and the repair come with
+       the circuit repairs
+     - supply-rejection target at tt and ss_hot (pending)
+   * - R41
+     - the clock duty moves the sampling edge and the raw words
+     - moderate
+     - not made yet; the datasheet gives the duty range and ``make
+       robust`` adds duty runs
+     - ``make robust`` (pending)
+   * - R42
+     - the benches' 25 degrees leak G into i
+     - moderate
+     - the model derives the phase from the clock generator's block run
+       and the bench's phase and prints model.g_to_i_pct; the benches
+       keep 25 degrees until the whole-circuit decks are rebuilt
+     - model.g_to_i_pct at every corner; transistor G steps at tt
+       (document "Model", section 3)
+   * - R43
+     - a capacitance on a sense pin turns and shrinks the reading
+     - moderate
+     - not made yet; the pin-load target comes with the circuit repairs
+     - tracking deck with 5 pF and 20 pF on sns (pending)
 
 2. Faults found while building
 ------------------------------

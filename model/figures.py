@@ -345,7 +345,6 @@ def all_figures(params, theta_deg=THETA_DEG):
     for dc in (0.0, 1.0):
         figures[f"fixed_i_dc{round(dc * 100):03d}"] = fixed_i(params, dc, theta_deg)
     figures["g_to_i_pct"] = g_to_i_pct(params, theta_deg)
-    figures["g_only_theta_deg"] = g_only_theta_deg(params)
     return figures
 
 

@@ -137,15 +137,27 @@ make convert
 ```
 
 The test command builds the Python environment in `build/venv`, runs the
-measurement tests, the decimator's reset bench in Icarus and `signoff run`
-on every configuration in `signoff/`.
+measurement and model tests, the decimator's reset bench in Icarus and
+`signoff run` on every configuration in `signoff/`. `.ci/run` calls it,
+and stops at once on a host with fewer than 8 cores, because the
+whole-circuit rows are sized for eight runs side by side.
 
 ```
 make check
 ```
 
-The function run does not fit CI and runs at tt with `make long` (about
-1.93 million iterations, an hour on one thread). `make cpu` prints the cost
+The model runs at one corner as the model bench of the sign-off: its
+block decks, the parameter fit and the figures (document "Model"). The
+agreement bench adds one transistor run of the tracking deck.
+
+```
+signoff sim signoff/elebpsd.toml model --corner tt
+signoff sim signoff/elebpsd.toml agreement --corner tt
+```
+
+The single function run, the sequence 3, 2, 1, 2 with test, 0 in one
+657 us run, does not fit CI and runs at tt with `make long` (bench
+function_long, about 1.93 million iterations, an hour on one thread). `make cpu` prints the cost
 of the whole modulator (section 4), and `make robust` runs every
 whole-circuit deck at ss_cold from three excitation phases and writes
 `build/robust/table.md`.
