@@ -54,7 +54,8 @@ def cut_deck(text, stop_us):
             + "rusage all\n" + text[control_end:])
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -67,7 +68,7 @@ def _logical_lines(text):
 def device_count(texts, top=None):
     """PSP instances below the top level of the given netlists, subcircuits expanded."""
     subckts, top_level, current = {}, [], None
-    for line in _logical_lines("\n".join(texts)):
+    for line in logical_lines("\n".join(texts)):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -14,6 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import cpu
+from model.equations import settling_error
+
 ROOT  = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
@@ -24,6 +27,12 @@ C_VCM         = 10e-9
 MIM_MISMATCH  = 0.01                # relative sigma times sqrt(area in um^2)
 NOISE_FROM_HZ = 1e3
 SETTLE_BAND   = (0.02, 2e-4)        # error of the step, fitted for tau
+LOBE_FLOOR    = 10.0                # lobes below a decade above band[1] are not fitted
+MIN_TAIL      = 5e-9
+END_STRETCH   = 2e-9                # for the slope at the sample instant
+GRID          = 0.1e-9
+PERIOD        = 500e-9
+CLKGEN_CYCLE  = 1                   # the first cycle of the clkgen run carries its start
 
 KEYS = [
     "corner", "temp_c", "vdd_v", "mim_scale",
@@ -198,17 +207,21 @@ def crossing(time, wave, level, edge, after=0.0):
 # Fits
 # ======================================================================
 
-def settling(time, wave, t_start, t_end, band=SETTLE_BAND):
-    """Step, slew rate and tail time constant of a step response from t_start to t_end.
+def settling(time, wave, t_start, t_end, window=None, band=SETTLE_BAND):
+    """Step, slew rate and time constant of a step response from t_start to t_end.
 
     The slew rate is the mean slope from 30 % to 60 % of the step, which
-    leaves out the feedthrough at the phase edge. tau is the decay over the
-    last stretch in which the error against the value at t_end keeps one
-    sign, from band[0] of the step (or half its peak there) down to band[1].
+    leaves out the feedthrough at the phase edge. A response that has settled
+    gives tau from the decay of its last lobe of error, from band[0] of the
+    step (or half the lobe's peak) down to band[1]. A response still short of
+    its final value at t_end (slow, ringing or slewing late) gives the tau at
+    which the model's settling_error, over window, leaves the residual that
+    the run shows at t_end.
     """
     if not t_start < t_end:
         raise BlockError(f"the window {t_start:g} s to {t_end:g} s is empty")
-    grid = np.arange(t_start, t_end, 0.1e-9)
+    window = t_end - t_start if window is None else window
+    grid = np.arange(t_start, t_end, GRID)
     v = np.interp(grid, time, wave)
     v_start, v_end = v[0], float(np.interp(t_end, time, wave))
     step = v_end - v_start
@@ -223,54 +236,199 @@ def settling(time, wave, t_start, t_end, band=SETTLE_BAND):
     if not (progress >= 0.6).any() or t60 <= t30:
         raise BlockError("the step response does not pass 30 % and 60 % of the step in order")
     slew = 0.3 * abs(step) / (t60 - t30)
+    result = {"step_v": float(step), "slew_v_per_s": float(slew)}
 
-    # tail after the last change of sign above the lower band
+    # last lobe of error that a tail can be fitted to
     upper, lower = band
     size = np.abs(error)
-    significant = np.nonzero(size > lower)[0]
+    lobes = [(first, stop) for first, stop in error_lobes(error, lower)
+             if size[first:stop].max() > LOBE_FLOOR * lower]
+    first, stop = lobes[-1]
+    last = stop >= len(grid) or not (size[stop:] > lower).any()
+    peak = first + int(np.argmax(size[first:stop]))
+
+    # settled: tau times the slope at t_end, the residual of a single pole,
+    # lies inside the lower band
+    final_slope = end_slope(time, wave, t_end)
+    tail = settled_tail(grid, error, peak, band)
+    if tail is not None and abs(final_slope) * tail["tau_s"] < lower * abs(step):
+        result.update(tau_s=tail["tau_s"], tail_start_s=tail["tail_start_s"], tail_stop_s=tail["tail_stop_s"],
+                      residual_v=final_slope * tail["tau_s"], method="tail")
+        return result
+
+    # not settled: the residual at t_end, from the tail there is, the
+    # envelope of a ringing response, or the slope at t_end
+    slope = np.gradient(error, grid) * step
+    if peak == 0:
+        begin = decay_start(grid, size, slope, slew, t60, upper)
+    else:
+        begin = peak + int(np.argmax(size[peak:] <= size[peak] / 2.0))
+    end = len(grid) if last else stop
+    residual, method = None, None
+    if len(lobes) >= 4:
+        residual, method = ringing_residual(grid, error, lobes[1:], t_end), "envelope"
+    elif grid[end - 1] - grid[begin] >= MIN_TAIL:
+        fitted = free_tail(grid[begin:end], error[begin:end])
+        if fitted is not None:
+            residual, method = fitted, "fit"
+    if residual is None:
+        residual, method = slope_residual(grid, slope, final_slope, slew, t60, t_end, step), "slope"
+
+    residual_v = residual * step
+    result.update(tau_s=model_tau(abs(step + residual_v), slew, window, abs(residual_v)),
+                  tail_start_s=float(grid[begin]), tail_stop_s=float(t_end),
+                  residual_v=float(residual_v), method=method)
+    return result
+
+
+def error_lobes(error, lower):
+    """Index ranges [first, stop) of one sign of error among the samples above lower."""
+    significant = np.nonzero(np.abs(error) > lower)[0]
     if len(significant) == 0:
         raise BlockError("the step response has no error above the fitted band")
     signs = np.sign(error[significant])
     changes = np.nonzero(signs[1:] != signs[:-1])[0]
-    first = significant[changes[-1] + 1] if len(changes) else 0
-    first += int(np.argmax(size[first:]))
-    inside = np.nonzero(size[first:] <= min(upper, size[first] / 2.0))[0]
+    starts = [0, *(significant[changes + 1])]
+    stops = [*(significant[changes] + 1), significant[-1] + 1]
+    return list(zip(starts, stops))
+
+
+def settled_tail(grid, error, peak, band):
+    """tau and fitted final value of the decay from band[0] (or half the peak) to band[1]."""
+    upper, lower = band
+    size = np.abs(error)
+    inside = np.nonzero(size[peak:] <= min(upper, size[peak] / 2.0))[0]
     if len(inside) == 0:
-        raise BlockError(f"the error never falls to {upper:g} of the step")
-    first += inside[0]
+        return None
+    first = peak + inside[0]
     below = np.nonzero(size[first:] < lower)[0]
     if len(below) == 0:
-        raise BlockError(f"the error never falls to {lower:g} of the step")
+        return None
     stop = first + below[0]
-    if grid[stop] - grid[first] < 5e-9:
-        raise BlockError("the tail of the step response is shorter than 5 ns")
+    if grid[stop] - grid[first] < MIN_TAIL:
+        return None
 
     # v = v_final + a exp(-t / tau), the final value free, because the value
     # at t_end still carries the tail and would bend the fit
     nanoseconds = (grid[first:stop] - grid[first]) * 1e9
     slope, _ = np.polyfit(nanoseconds, np.log(size[first:stop]), 1)
     if slope >= 0.0:
-        raise BlockError("the tail of the step response does not decay")
-    rate = tail_rate(nanoseconds, error[first:stop], -slope) * 1e9
-    return {"step_v": float(step), "slew_v_per_s": float(slew), "tau_s": float(1.0 / rate),
+        return None
+    try:
+        rate, final = tail_rate(nanoseconds, error[first:stop], -slope)
+    except BlockError:
+        return None
+    return {"tau_s": 1e-9 / rate, "residual": final,
             "tail_start_s": float(grid[first]), "tail_stop_s": float(grid[stop])}
 
 
-def tail_rate(x, y, guess):
-    """Rate r of y = c + a exp(-r x) by least squares, c and a solved for each r."""
-    def residual(rate):
+def tail_rate(x, y, guess, spread=5.0, rounds=4):
+    """Rate r and constant c of y = c + a exp(-r x) by least squares, c and a solved for each r."""
+    def solve(rate):
         design = np.column_stack((np.ones_like(x), np.exp(-rate * x)))
-        _, sums, _, _ = np.linalg.lstsq(design, y, rcond=None)
-        return sums[0] if len(sums) else 0.0
+        coefficients, sums, _, _ = np.linalg.lstsq(design, y, rcond=None)
+        return (sums[0] if len(sums) else 0.0), coefficients[0]
 
-    low, high = 0.2 * guess, 5.0 * guess
-    for _ in range(4):
+    low, high = guess / spread, guess * spread
+    for _ in range(rounds):
         rates = np.geomspace(low, high, 41)
-        best = int(np.argmin([residual(rate) for rate in rates]))
+        best = int(np.argmin([solve(rate)[0] for rate in rates]))
         if best in (0, len(rates) - 1):
             raise BlockError("the tail fit found no decay rate near the log-linear one")
         low, high = rates[best - 1], rates[best + 1]
-    return float(rates[best])
+    return float(rates[best]), float(solve(rates[best])[1])
+
+
+def decay_start(grid, size, slope, slew, t60, upper):
+    """First sample of the linear decay: band[0] of the step, or the slope at half the slew rate."""
+    after = grid >= t60
+    slow = np.nonzero(after & (np.abs(slope) < 0.5 * slew))[0]
+    inside = np.nonzero(after & (size <= upper))[0]
+    candidates = [indices[0] for indices in (slow, inside) if len(indices)]
+    return min(candidates) if candidates else len(grid) - 1
+
+
+def free_tail(x, y):
+    """Final value c of y = c + a exp(-r x) over the stretch, or None where no decay fits."""
+    nanoseconds = (x - x[0]) * 1e9
+    span = nanoseconds[-1]
+    try:
+        _, final = tail_rate(nanoseconds, y, 1.0 / span, spread=30.0, rounds=6)
+    except BlockError:
+        return None
+    return final
+
+
+def ringing_residual(grid, error, lobes, t_end):
+    """Envelope at t_end of a ringing response, in parts of the step.
+
+    The extremes of the lobes ring about the final value, which the last
+    three give as (e1 e3 - e2^2) / (e1 + e3 - 2 e2), and their distances
+    from it decay as the envelope.
+    """
+    peaks = [first + int(np.argmax(np.abs(error[first:stop]))) for first, stop in lobes]
+    extremes = error[peaks]
+    e1, e2, e3 = extremes[-3:]
+    final = (e1 * e3 - e2 ** 2) / (e1 + e3 - 2.0 * e2)
+    slope, offset = np.polyfit(grid[peaks] * 1e9, np.log(np.abs(extremes - final)), 1)
+    if slope >= 0.0:
+        raise BlockError("the ringing of the step response does not decay")
+    return float(np.exp(offset + slope * t_end * 1e9))
+
+
+def end_slope(time, wave, t_end, stretch=END_STRETCH):
+    """dv/dt at t_end, a straight line through the samples of the last stretch."""
+    near = (time >= t_end - stretch) & (time <= t_end)
+    if near.sum() < 3:
+        raise BlockError(f"fewer than 3 samples in the last {stretch:g} s before {t_end:g} s")
+    return float(np.polyfit(time[near] - t_end, wave[near], 1)[0])
+
+
+def slope_residual(grid, slope, end_slope, slew, t60, t_end, step):
+    """Residual in parts of the step from the slope at t_end and the time since slewing ended.
+
+    Once the slope has fallen to a part f of the slew rate at t_f, a single
+    pole gives |dv/dt| = f SR exp(-(t - t_f) / tau) and a residual of
+    tau dv/dt. f is the geometric mean of 1 and the slope ratio at t_end,
+    within 0.5 to 0.95.
+    """
+    ratio = abs(end_slope) / slew
+    part = min(max(math.sqrt(ratio), 0.5), 0.95)
+    if ratio >= 0.9 * part:
+        raise BlockError(f"the step response slews up to the sample instant at {slew:.3g} V/s, "
+                         "so no settling is seen")
+    if end_slope == 0.0:
+        return 0.0
+    fallen = np.nonzero((grid >= t60) & (np.abs(slope) < part * slew))[0]
+    t_part = grid[fallen[0]] if len(fallen) else t_end
+    tau = (t_end - t_part) / math.log(part / ratio)
+    return float(tau * end_slope / step)
+
+
+def model_tau(size, slew, window, residual):
+    """tau at which settling_error(size, tau, slew, window) leaves the residual (volts).
+
+    The error grows with tau except while the step slews through the whole
+    window, where it is size - SR T for every tau, so a residual below that
+    takes the longest tau of the plateau.
+    """
+    def missing(tau):
+        return abs(settling_error(size, tau, slew, window)) - residual
+
+    low, high = 1e-12, 1e-3
+    if missing(high) < 0.0:
+        raise BlockError(f"no settling time constant leaves a residual of {residual:g} V")
+    if missing(low) >= 0.0:
+        return max(size / slew - window, low)
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if missing(middle) < 0.0:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1.0 + 1e-9:
+            break
+    return float(math.sqrt(low * high))
 
 
 def noise_power(frequency, density, f_high, f_low=NOISE_FROM_HZ):
@@ -299,16 +457,6 @@ def vcm_impedance(resistance=R_VCM, capacitance=C_VCM, frequency=F_EXC):
 PLATES = {("ci_top", "ci_bot"): "c_i1", ("fb_top", "fb_bot"): "c_fb", ("dac_top", "dac_bot"): "c_dac"}
 
 
-def _lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def _microns(word):
     match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(u)?", word.lower())
     if not match:
@@ -320,7 +468,7 @@ def _microns(word):
 def array_areas(netlist_text, cell="caps_int1"):
     """Total cap_cmim area in um^2 of C_I1, C_fb and C_dac in the netlist's caps_int1."""
     inside, seen, areas = False, False, {name: 0.0 for name in PLATES.values()}
-    for line in _lines(netlist_text):
+    for line in cpu.logical_lines(netlist_text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -412,12 +560,14 @@ def block_runs(folder, header, netlist):
     return results, costs
 
 
-def phase_falls(time, ph1, ph2, half):
-    """Falls of ph1 and ph2 in the first cycle of a run whose clk rises at t = 0."""
-    t_phi1 = crossing(time, ph1, half, "fall", after=0.2e-6)
-    t_phi2 = crossing(time, ph2, half, "fall", after=0.45e-6)
+def phase_falls(time, ph1, ph2, half, cycle=0):
+    """Falls of ph1 and ph2 after the clk rise of a cycle, in a run whose clk rises at t = 0."""
+    rise = cycle * PERIOD
+    t_phi1 = crossing(time, ph1, half, "fall", after=rise + 0.2e-6) - rise
+    t_phi2 = crossing(time, ph2, half, "fall", after=rise + 0.45e-6) - rise
     if not t_phi1 < 0.35e-6 < t_phi2 < 0.6e-6:
-        raise BlockError(f"phase falls at {t_phi1:g} s and {t_phi2:g} s are not in the first cycle")
+        raise BlockError(f"phase falls at {t_phi1:g} s and {t_phi2:g} s after the clk rise "
+                         f"of cycle {cycle} are not in that cycle")
     return t_phi1, t_phi2
 
 
@@ -425,12 +575,13 @@ def transfer(time, wave, phase, early, half, after=0.0):
     """Settling of an integrator in one transfer phase, with the window it has.
 
     The final value is read 1 ns before the early copy of the phase falls,
-    where the next stage takes its sample.
+    where the next stage takes its sample. An unsettled response is matched
+    over the model's window, rise to fall of the phase.
     """
     rise = crossing(time, phase, half, "rise", after=after)
     fall = crossing(time, phase, half, "fall", after=rise)
     sample = crossing(time, early, half, "fall", after=rise) - 1e-9
-    result = settling(time, wave, rise, sample)
+    result = settling(time, wave, rise, sample, window=fall - rise)
     result["window_s"] = fall - rise
     return result
 
@@ -450,7 +601,7 @@ def parameters(folder, env, results):
 
     with deck("clkgen"):
         time, (ph1, ph2) = load_waveform(folder / DECK_FILES["clkgen"], 2)
-        t_phi1_fall, t_phi2_fall = phase_falls(time, ph1, ph2, half)
+        t_phi1_fall, t_phi2_fall = phase_falls(time, ph1, ph2, half, cycle=CLKGEN_CYCLE)
 
     # integrator 1 in phi2 of the first cycle, integrator 2 in phi1
     with deck("int1_settle"):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from model import blocks
+from model.equations import settling_error
 
 CASES = Path(__file__).parent / "cases" / "blocks"
 UNIT  = 13.44 * 13.44                    # um^2 of one array unit
@@ -39,12 +40,23 @@ def pulse(time, rise, fall, edge=1e-9):
     return 2 * HALF * (up - down)
 
 
-def phases(stop=520e-9):
-    """ph1 and ph2 of the first cycle, clk rising at t = 0 from the phi2 state."""
+def phases(stop=1020e-9, late=0.0):
+    """ph1 and ph2 of two cycles, clk rising at t = 0 from the phi2 state.
+
+    late delays the falls of the second cycle only.
+    """
     time = np.arange(0.0, stop, 0.1e-9)
-    ph1 = pulse(time, 11e-9, 253.4e-9)
-    ph2 = pulse(time, -1e-6, 3.4e-9) + pulse(time, 260.9e-9, 503.4e-9)
+    ph1 = pulse(time, 11e-9, 253.4e-9) + pulse(time, 511e-9, 753.4e-9 + late)
+    ph2 = (pulse(time, -1e-6, 3.4e-9) + pulse(time, 260.9e-9, 503.4e-9)
+           + pulse(time, 760.9e-9 + late, 1003.4e-9 + late))
     return time, ph1, ph2
+
+
+def ringing(period=60e-9, envelope=50e-9, start=260e-9, stop=500e-9):
+    """Unit step of a damped cosine: 1 - exp(-t / envelope) cos(2 pi t / period)."""
+    time = np.arange(0.0, stop, 0.05e-9)
+    t = np.clip(time - start, 0.0, None)
+    return time, 1.0 - np.exp(-t / envelope) * np.cos(2 * math.pi * t / period) - 0.5
 
 
 # ======================================================================
@@ -70,10 +82,33 @@ def test_phase_falls_known_answer():
     assert t_phi2 == pytest.approx(503.4e-9, abs=0.05e-9)
 
 
+def test_phase_falls_of_a_later_cycle():
+    time, ph1, ph2 = phases(late=2e-9)
+    t_phi1, t_phi2 = blocks.phase_falls(time, ph1, ph2, HALF, cycle=1)
+    assert t_phi1 == pytest.approx(255.4e-9, abs=0.05e-9)
+    assert t_phi2 == pytest.approx(505.4e-9, abs=0.05e-9)
+    assert blocks.phase_falls(time, ph1, ph2, HALF)[0] == pytest.approx(253.4e-9, abs=0.05e-9)
+
+
 def test_swapped_phases_fail():
     time, ph1, ph2 = phases()
     with pytest.raises(blocks.BlockError):
         blocks.phase_falls(time, ph2, ph1, HALF)
+
+
+def test_phase_that_never_falls_fails():
+    time, ph1, ph2 = phases(stop=700e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.phase_falls(time, ph1, ph2, HALF, cycle=1)
+
+
+def test_clkgen_deck_starts_without_operating_point_and_runs_past_the_read_cycle():
+    text = (blocks.DECKS / "clkgen.sp").read_text()
+    tran = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert len(tran) == 1 and tran[0][-1] == "uic"
+    stop = float(tran[0][2].rstrip("n")) * 1e-9
+    assert stop > (blocks.CLKGEN_CYCLE + 1) * blocks.PERIOD + 10e-9
+    assert ".ic v(ph2)={vdd}" in text
 
 
 # ======================================================================
@@ -83,6 +118,7 @@ def test_swapped_phases_fail():
 def test_slew_and_tau_known_answer():
     time, v = step_response()
     result = blocks.settling(time, v, 260e-9, 499e-9)
+    assert result["method"] == "tail"
     assert result["step_v"] == pytest.approx(1.8, rel=1e-4)
     assert result["slew_v_per_s"] == pytest.approx(2e7, rel=1e-3)
     assert result["tau_s"] == pytest.approx(20e-9, rel=0.02)
@@ -118,13 +154,90 @@ def test_empty_window_fails(window):
         blocks.settling(time, v, *window)
 
 
-def test_flat_and_unsettled_responses_fail():
+def test_flat_response_fails():
     time = np.arange(0.0, 500e-9, 0.1e-9)
     with pytest.raises(blocks.BlockError):
         blocks.settling(time, np.full_like(time, 1.5), 260e-9, 499e-9)
-    time, v = step_response(tau=200e-9, slew=1e9)
-    with pytest.raises(blocks.BlockError):
+
+
+# ======================================================================
+# Unsettled responses
+# ======================================================================
+# Each gives the tau at which the model's settling_error leaves the
+# residual that the waveform has at the sample instant.
+
+def test_slow_single_pole_known_answer():
+    # 1.8 exp(-239 / 200) = 0.545 V still missing
+    time = np.arange(0.0, 500e-9, 0.05e-9)
+    v = 1.8 * (1.0 - np.exp(-np.clip(time - 260e-9, 0.0, None) / 200e-9))
+    result = blocks.settling(time, v, 260e-9, 499e-9)
+    assert result["method"] != "tail"
+    assert result["residual_v"] == pytest.approx(1.8 * math.exp(-239 / 200), rel=0.01)
+
+    # the mean slope from 30 % to 60 % counts as slewing in the model, which
+    # shortens its tau for the same residual
+    error = settling_error(1.8, result["tau_s"], result["slew_v_per_s"], 239e-9)
+    assert error == pytest.approx(1.8 * math.exp(-239 / 200), rel=0.01)
+    assert result["tau_s"] == pytest.approx(200e-9, rel=0.15)
+
+
+@pytest.mark.parametrize("knee", [8e-9, 30e-9])
+def test_late_slewing_known_answer(knee):
+    # slews at SR until knee before the sample instant, then tau = 20 ns
+    slew = 1.8 / (239e-9 - knee + 20e-9)
+    time, v = step_response(slew=slew, tau=20e-9)
+    result = blocks.settling(time, v, 260e-9, 499e-9)
+    residual = slew * 20e-9 * math.exp(-knee / 20e-9)
+    assert result["slew_v_per_s"] == pytest.approx(slew, rel=1e-3)
+    assert result["residual_v"] == pytest.approx(residual, rel=0.02)
+    assert result["tau_s"] == pytest.approx(20e-9, rel=0.05)
+    error = settling_error(1.8, result["tau_s"], result["slew_v_per_s"], 239e-9)
+    assert error == pytest.approx(residual, rel=0.02)
+
+
+def test_slewing_through_the_window_fails():
+    time, v = step_response(slew=5e6)
+    with pytest.raises(blocks.BlockError, match="slews up to the sample instant"):
         blocks.settling(time, v, 260e-9, 499e-9)
+
+
+@pytest.mark.parametrize("period, envelope", [(60e-9, 50e-9), (80e-9, 60e-9)])
+def test_ringing_known_answer(period, envelope):
+    time, v = ringing(period, envelope)
+    result = blocks.settling(time, v, 260e-9, 499e-9)
+    assert result["method"] == "envelope"
+    residual = math.exp(-239e-9 / envelope)
+    assert abs(result["residual_v"]) == pytest.approx(residual, rel=0.05)
+    error = settling_error(1.0, result["tau_s"], result["slew_v_per_s"], 239e-9)
+    assert abs(error) == pytest.approx(residual, rel=0.05)
+
+
+def test_small_overshoot_is_not_taken_for_the_tail():
+    # an overshoot lobe of 2.5e-4, just above the lower band, after a
+    # 12 ns decay
+    time = np.arange(0.0, 260e-9, 0.05e-9)
+    v = 1.0 - np.exp(-time / 12e-9) + 2.5e-4 * (np.exp(-time / 40e-9) - np.exp(-time / 12e-9)) / 0.478
+    result = blocks.settling(time, v, 0.0, 250e-9)
+    assert result["method"] == "tail"
+    assert result["tau_s"] == pytest.approx(12e-9, rel=0.05)
+
+
+def test_slope_residual_known_answer():
+    # slope SR / 2 at 100 ns falling with tau = 20 ns to the end at 160 ns
+    grid = np.arange(0.0, 160e-9, 0.1e-9)
+    slew, tau, t_half = 1e7, 20e-9, 100e-9
+    slope = np.where(grid < t_half, slew, 0.5 * slew * np.exp(-(grid - t_half) / tau))
+    end_slope = 0.5 * slew * math.exp(-60e-9 / tau)
+    residual = blocks.slope_residual(grid, slope, end_slope, slew, 20e-9, 160e-9, 1.0)
+    assert residual == pytest.approx(tau * end_slope, rel=0.02)
+    assert blocks.slope_residual(grid, slope, -end_slope, slew, 20e-9, 160e-9, 1.0) < 0.0
+
+
+@pytest.mark.parametrize("size, tau, slew", [(1.0, 100e-9, 1e9), (1.8, 20e-9, 8e6), (0.5, 30e-9, 2e7)])
+def test_model_tau_inverts_settling_error(size, tau, slew):
+    residual = settling_error(size, tau, slew, 240e-9)
+    assert blocks.model_tau(size, slew, 240e-9, residual) == pytest.approx(tau, rel=1e-6)
+    assert blocks.model_tau(size, slew, 240e-9, 2 * residual) > tau
 
 
 def test_transfer_window_and_sample():
@@ -297,7 +410,7 @@ def test_runner_stops_on_ngspice_error(tmp_path, monkeypatch, capsys):
 
 def write_runs(folder):
     """Waveform files of the four waveform decks, in wrdata's column pairs."""
-    time, ph1, ph2 = phases()
+    time, ph1, ph2 = phases(late=1e-9)
     np.savetxt(folder / "clkgen.txt", np.column_stack((time, ph1, time, ph2)))
     time, v = step_response(stop=520e-9)
     np.savetxt(folder / "int1_settle.txt", np.column_stack(
@@ -328,8 +441,8 @@ def test_parameters_from_runs(tmp_path):
     values = blocks.parameters(tmp_path, environment_of(CASES / "caps_int1.spice"), RESULTS)
     assert list(values) == blocks.KEYS
     assert values["mim_scale"] == pytest.approx(1.1)
-    assert values["t_phi1_fall_s"] == pytest.approx(253.4e-9, abs=0.05e-9)
-    assert values["t_phi2_fall_s"] == pytest.approx(503.4e-9, abs=0.05e-9)
+    assert values["t_phi1_fall_s"] == pytest.approx(254.4e-9, abs=0.05e-9)
+    assert values["t_phi2_fall_s"] == pytest.approx(504.4e-9, abs=0.05e-9)
     assert values["int1_tau_s"] == pytest.approx(20e-9, rel=0.02)
     assert values["int2_tau_s"] == pytest.approx(10e-9, rel=0.02)
     assert values["int1_slew_v_per_s"] == pytest.approx(2e7, rel=1e-3)

@@ -5,7 +5,8 @@
 * ----------------------------------------------------------------------
 * Every cell that the phases drive in the modulator is placed as there,
 * with the loop broken at the DAC bit, so each phase sees its own gate and
-* wiring load at the node voltages of a running cycle.
+* wiring load at the node voltages of a running cycle. The falls are read
+* in the second cycle.
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
@@ -49,8 +50,7 @@ Cpres  res     vss  0.2p
 Vqb    qb      0 0
 
 * The comparator is only a load on strobe here. Its inputs sit 10 mV apart
-* on sources of their own, because with them on the equal outputs of
-* integrator 2 the operating point fails at ss_cold.
+* on sources of their own, so that its latch resolves in the first cycle.
 Vcmpp  cmpp_s  0 1.505
 Rcmpp  cmpp_s  cmpp 50
 Vcmpn  cmpn_s  0 1.495
@@ -74,29 +74,21 @@ CWB    bit     vss  10f
 CWQ    q       vss  20f
 
 * ======================================================================
-* Operating point
+* Initial state
 * ======================================================================
-* The summing nodes and CMFB nodes have no DC path in a held phase. The
-* switches give them 10 Mohm paths for the operating point and open at 1 ns.
-.model swdc sw vt=0.5 vh=0.1 ron=10meg roff=1e15
-Vdcon  dcon    0 pwl(0 1 1n 1 1.5n 0)
-Sdc1   v1n     sum      dcon 0 swdc
-Bcm1   cm1_dc  0 v = v(nbias) + 0.5 * (v(v1p) + v(v1n)) - v(vcm)
-Sdccm1 cm1_dc  xi1.cm1  dcon 0 swdc
-Sdc2p  v2n     xi2.ip   dcon 0 swdc
-Sdc2n  v2p     xi2.in   dcon 0 swdc
-Bcm2   cm2_dc  0 v = v(nbias) + 0.5 * (v(v2p) + v(v2n)) - v(vcm)
-Sdccm2 cm2_dc  xi2.cm2  dcon 0 swdc
-
-* the clock generator latches need a hint to find the phi2 state at t = 0
-.nodeset v(ph1)=0 v(ph1b)={vdd} v(ph1e)=0 v(ph1eb)={vdd}
-.nodeset v(ph2)={vdd} v(ph2b)=0 v(ph2e)={vdd} v(ph2eb)=0
-.nodeset v(sum)=1.5 v(v1p)=1.5 v(v1n)=1.5 v(v2p)=1.5 v(v2n)=1.5
+* The run starts from initial conditions (uic), not from an operating
+* point, because with a weak bias the operating point of the OTAs can fail
+* and the phase falls do not depend on it. The phases start in the phi2
+* state and the amplifier nodes at vcm, and the first cycle carries the
+* start.
+.ic v(ph1)=0 v(ph1b)={vdd} v(ph1e)=0 v(ph1eb)={vdd}
+.ic v(ph2)={vdd} v(ph2b)=0 v(ph2e)={vdd} v(ph2eb)=0
+.ic v(sum)=1.5 v(v1p)=1.5 v(v1n)=1.5 v(v2p)=1.5 v(v2n)=1.5
 
 .control
 set num_threads=1
 save ph1 ph2
-tran 0.5n 520n
+tran 0.5n 1020n uic
 rusage all
 wrdata clkgen.txt v(ph1) v(ph2)
 .endc
