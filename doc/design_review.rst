@@ -53,7 +53,8 @@ been made.
      - loop-coefficient tolerance was off by two
      - moderate
      - coefficient within 0.1 %, OTA gain floor 70 dB
-     - ota_ac at every corner; model sweep (not built yet)
+     - ota_ac at every corner; the model bench's ratio with OTA1 at its
+       70 dB floor and the loop coefficient 3 sigma off
    * - R6
      - the settling bench used a 1 Q_FS step
      - moderate
@@ -93,14 +94,14 @@ been made.
      - C_eq at the mid-scale C_xin of position 1, w kappa at most 1.5 %
      - inmux bench for C_xin (own row c_xin_spread); kappa bench (own row
        sense_node_loss, still open at 2.38 % at tt after three recorded
-       attempts); model with each position's C_xin (not built yet)
+       attempts); the model bench with each position's C_xin
    * - R12
      - ripple on vcms reached u3 through the xin reset and C_eq
      - serious
      - xin is reset to vcm, C_eq and the position 2 dummy return to vcm
      - inmux bench, u3 change with the unselected sensing branch from dC 0
        to full scale (own row u3_isolation, at most 0.05 % of full scale);
-       the model's vcm path (not built yet)
+       the model's vcm path, the same in every position
    * - R13
      - the stability bench saw one switch state
      - serious
@@ -111,7 +112,7 @@ been made.
      - the agreement run sat on the carrier null
      - serious
      - agreement at dc = 1 on the tracking sensor
-     - agreement bench of the model (not built yet)
+     - agreement bench at every corner, tracking sensor at dc = 1
    * - R15
      - phase margin of integrator 1 in phi1
      - serious
@@ -137,20 +138,22 @@ been made.
      - dead band at the mid-scale null
      - moderate
      - ratio points around each corner's null, and OTA1 at its 70 dB floor
-     - model bench (not built yet)
+     - model bench; at ss_hot and ss_cold the worst ratio point is the
+       null at dc = 0.94 with OTA1 at 70 dB
    * - R19
      - four mismatch samples of a raw N = 8 word print the same figures,
        and the sampled row is refused
      - serious
      - the tracking deck also prints the state-corrected i of its word
-       (i_corrected), an analog figure
+       (i_corr), an analog figure
      - i_tracking_mismatch in CI
    * - R20
      - a fault on the model reran the agreement runs, 20 to 40 minutes of
        CI
      - serious
      - model_agreement reads a command bench of its own (agreement)
-     - agreement bench (not built yet)
+     - agreement bench; the model fault reruns only the model bench (both
+       faults took 49 s in the CI run of 259e7aa)
    * - R21
      - a timed allowance passes on one host and times out on another
      - serious
@@ -180,16 +183,17 @@ been made.
      - serious
      - the row reads the state-corrected i of a 64-cycle word at
        dc = 0.75 (tracking.i_corr_err_pct_fs) in 8 samples, held to 2.8 %
-     - i_tracking_mismatch in CI, eight figures in ``spec/values.csv``;
-       two samples at tt outside CI gave 0.059 % and 0.157 %
+     - i_tracking_mismatch in the CI run of 259e7aa: eight different
+       figures, 0.059 % to 0.323 %
    * - R25
      - the agreement compared two whole N = 8 words, a 146 us transistor
        run at each corner
      - moderate
      - the agreement compares state-corrected 64-cycle words, a 49.7 us
        transistor run of the tracking deck at dc = 1
-     - agreement bench at every corner; ``tests/test_model.py`` fails a
-       model copy whose gain is 6 % off
+     - agreement bench at every corner (0.03 % to 1.05 % in the CI run of
+       259e7aa); ``tests/test_model.py`` fails a model copy whose gain is
+       6 % off
    * - R26
      - the clock generator's delay nodes go 0.60 V to 0.93 V below
        ground, and comparator and bit-register nodes overshoot the rail
@@ -206,9 +210,10 @@ been made.
        with the fixed sensor's plain capacitors and the chip's part at the
        corner's MIM scale; halving OTA1's summing-node impedance is not
        made yet (sense_node_loss pending)
-     - model.ratio_err_pct_fs and model.square_law_pct_fs at every
-       corner; ``tests/test_model.py`` gives the square-law term a known
-       answer
+     - model.ratio_err_pct_fs (0.11 % to 0.37 %, worst at ff_hot, where
+       the square-law part is 0.33 %) and model.square_law_pct_fs at every
+       corner in the CI run of 259e7aa; ``tests/test_model.py`` gives the
+       square-law term a known answer
    * - R28
      - every whole-circuit deck starts at full supply with ``uic``
      - serious
@@ -226,7 +231,8 @@ been made.
      - the model's circuit fault is in the bias cell, which stays on its
        schematic (the ncas diode drawn 20 um wide); the OTA schematic
        fault stays until the OTA gets its layout key
-     - the faults check in CI
+     - the faults check in the CI run of 259e7aa: the bias fault gives
+       57.8 dB to 60.9 dB of SNDR
    * - R31
      - the single 657 us function run does not fit CI
      - serious
@@ -241,7 +247,8 @@ been made.
        model and agreement benches take their parameters from AC runs,
        .op and .noise and the shortest transients; the model fault aims
        at a bench without a whole-circuit run
-     - CI wall time and the cost table of the README
+     - the CI run of 259e7aa, 2656 s on 8 cores, and the cost table of
+       the README (9.95 million iterations, about 79 minutes at 3.8 ms)
    * - R33
      - the tracking deck voided its run at 64 cycles, because the
        decimator dumps first after 256
@@ -286,7 +293,7 @@ been made.
      - moderate
      - the model bench also prints model.sndr_dcfs_db (|i| = 0.35) and
        model.noise_ff, the in-band noise referred to dC full scale
-     - model bench at every corner
+     - model bench at every corner (68.1 dB at tt, 0.070 fF)
    * - R40
      - 20 mV of vdd ripple at fs/4 moves the word by 2.5 % of full scale
      - serious
@@ -305,8 +312,9 @@ been made.
      - the model derives the phase from the clock generator's block run
        and the bench's phase and prints model.g_to_i_pct; the benches
        keep 25 degrees until the whole-circuit decks are rebuilt
-     - model.g_to_i_pct at every corner; transistor G steps at tt
-       (document "Model", section 3)
+     - model.g_to_i_pct at every corner (+1.99 % to +2.58 %); transistor
+       G steps at tt give 24.04 degrees against the model's 22.75
+       (document "Model", section 4), listed as model_phase
    * - R43
      - a capacitance on a sense pin turns and shrinks the reading
      - moderate

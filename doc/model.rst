@@ -128,3 +128,127 @@ state-corrected i of both.
    * - agreement.agree_pct_fs
      - |i_model - i_transistor| / 0.70 x 100, tracking sensor at dc = 1,
        state-corrected 64-cycle words after the deck's 32-cycle wait
+
+3. Parameters
+-------------
+
+The table gives the parameters that the model bench fitted at each corner
+in the CI run (``.ci/run``) on a clean clone of 259e7aa, with the arrays
+extracted and the other cells on their schematics. The agreement bench
+ran the same decks and fitted the same values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - MIM scale (C_off / 2.25 pF)
+     - 1.0005
+     - 1.1001
+     - 1.0995
+     - 0.9016
+   * - C_dac, C_I1 (pF)
+     - 0.549, 2.745
+     - 0.604, 3.018
+     - 0.603, 3.016
+     - 0.495, 2.475
+   * - OTA gain, OTA1 and OTA2 (dB)
+     - 78.21
+     - 76.92
+     - 78.42
+     - 77.67
+   * - integrator 1 tau (ns), slew (V/us)
+     - 20.9, 67.9
+     - 28.2, 52.7
+     - 20.6, 62.5
+     - 23.9, 72.1
+   * - integrator 2 tau (ns), slew (V/us)
+     - 12.1, 87.1
+     - 13.8, 74.3
+     - 12.1, 83.3
+     - 11.4, 93.2
+   * - Z_sum at 500 kHz (ohm)
+     - 1412 - j26
+     - 1859 - j35
+     - 1307 - j25
+     - 1680 - j29
+   * - C_xin of the chip, positions 0 to 3 (pF)
+     - 5.65, 3.19, 3.51, 5.45
+     - 6.11, 3.41, 3.76, 5.90
+     - 6.11, 3.41, 3.76, 5.90
+     - 5.18, 2.98, 3.28, 5.02
+   * - ph1 and ph2 falls after the clk rise (ns)
+     - 253.38, 503.42
+     - 254.43, 504.60
+     - 253.46, 503.44
+     - 253.51, 503.61
+   * - comparator offset (uV)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - OTA1 noise to 1/(2 pi tau), estimate (uV rms)
+     - 18.5
+     - 21.3
+     - 15.7
+     - 21.8
+
+The comparator cell is symmetric, so its offset at each corner is zero;
+its thresholds move with the bit the latch holds (about +/- 170 uV at tt),
+and the bench takes their mean. The mismatch sigmas are 0.041 % for
+C_fb/C_I1 and 0.058 % for C_dac/C_I1, from the unit areas of the
+extracted caps_int1. z_vcm is 14.4 - j22.7 ohm, the bench's 50 ohm with
+10 nF on vcm.
+
+4. Against the transistors
+--------------------------
+
+The agreement row and the fixed-sensor comparison are given in the README,
+section 2. Both hold within 1.05 % of full scale at every corner.
+
+The conductance is the part that the model does not yet follow. Tracking
+runs on transistors at tt (dc = 1, state-corrected 64-cycle words) were
+made with G_X at 0.5 uS and 1.5 uS and the excitation at 22.5 and 25
+degrees: three by ``signoff sim`` on 2f13652, and the fourth (0.5 uS at
+25 degrees) is the agreement bench's own run in the CI run. The table
+compares them with the model on the block-run parameters of tt from the
+same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - theta (deg)
+     - source
+     - i at 0.5 uS
+     - i at 1.5 uS
+     - G step
+   * - 22.5
+     - transistors
+     - 0.33667
+     - 0.32318
+     - -0.01349
+   * - 22.5
+     - model
+     - 0.33648
+     - 0.33465
+     - -0.00183
+   * - 25
+     - transistors
+     - 0.34457
+     - 0.35295
+     - +0.00838
+   * - 25
+     - model
+     - 0.34566
+     - 0.36225
+     - +0.01659
+
+The transistors put G in q alone at 24.04 degrees and the model at 22.75
+degrees. Four terms of the input stage account for 0.6 degrees of the
+difference (note "Excitation phase at which G goes to q alone") and are
+not in the model yet, so the model's G leak into i at 25 degrees is about
+twice the transistors'.

@@ -39,33 +39,82 @@ only), and every other cell, the OTA among them, is simulated on its
 schematic with the wiring estimates of the levels above (section 5 says
 why the drawn OTA is not used there yet). That view is called "arrays
 extracted" below. The figures come from the CI run (`.ci/run`) on a clean
-clone of 09b9b50, in which every row ran at every corner it names, the
-tracking deck at all 12 corner and dc points and in the four mismatch
+clone of 259e7aa, in which every row ran at every corner it names, the
+tracking deck at all 12 corner and dc points and in the eight mismatch
 samples, and `signoff run` ended in `SIGNOFF OPEN` with only the rows of
-`signoff/pending` open. The function run does not fit CI
-and comes from `make long` at tt on the schematic of commit 5532df5. The
-power figure covers vdd and vddd while the modulator runs, and the vddd
-part holds the level shifters only, because the decimator runs as RTL in
-Icarus.
+`signoff/pending` open. The model's rows take their parameters from block
+runs of the same corner on the same view (document "Model"). The function
+row is not built for its five steps yet, and its figure comes from the
+single run of the same sequence, `make long` at tt on the schematic of
+commit 5532df5. The power figure covers vdd and vddd while the modulator
+runs, and the vddd part holds the level shifters only, because the
+decimator runs as RTL in Icarus.
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|---|
 | ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | schematic OTA |
 | ota_pm, ota_loop.pm_deg | at least 55 deg | 72.4 | 74.8 | 73.1 | 71.9 | arrays extracted |
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 71.2 | 71.6 | 71.3 | 71.1 | arrays extracted |
-| integrator_settling, integrator.settle_ns | at most 200 ns | 148.0 | 163.8 | 142.4 | 155.6 | arrays extracted |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 148.0 | 163.8 | 142.3 | 155.6 | arrays extracted |
 | startup, startup.settle_us | at most 50 us | 12.5 | 12.5 | 14.0 | 14.0 | arrays extracted |
 | i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | 0.45 | 0.45 | 0.45 | arrays extracted |
-| i_tracking_mismatch, 4 samples at dc = 0.75 | at most 5 % FS | 0.45 in each | | | | arrays extracted |
+| i_tracking_mismatch, tracking.i_corr_err_pct_fs, 8 samples | at most 2.8 % FS | 0.059 to 0.323 | | | | arrays extracted |
 | testmode_step, testmode.step_err_pct | at most 10 % | 0.74 | 3.94 | 2.37 | 2.00 | arrays extracted |
 | power, power.total_mw | at most 3.3 mW | 2.890 | | | | arrays extracted |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL in Icarus |
 | function_tt, function.err_max_pct_fs | at most 5 % FS | 4.46 | | | | schematic, `make long` on 5532df5 |
-| sndr, ratiometric, model_agreement | see limits | not built | | | | model |
+| sndr, model.sndr_db | at least 70 dB | 75.9 | 77.5 | 78.9 | 75.8 | model, arrays extracted |
+| ratiometric, model.ratio_err_pct_fs | at most 0.5 % FS | 0.111 | 0.258 | 0.228 | 0.368 | model, arrays extracted |
+| model_agreement, agreement.agree_pct_fs | at most 2 % FS | 0.16 | 1.05 | 0.53 | 0.03 | model against arrays extracted |
 
-The second table gives the rows of the project's own configuration, which
+The mismatch samples print 0.157, 0.059, 0.076, 0.188, 0.323, 0.117,
+0.117 and 0.287 % of full scale in samples 1 to 8. The stretch row
+sndr_stretch (80 dB) reads the same SNDR and is missed at every corner.
+The model bench also prints the figures of the next table, which hold no
+row. The SNDR at dC full scale is about 11 dB below the row's -3 dBFS
+figure, as the ideal loop gives (design review R39), and the in-band noise
+below is an estimate from .noise and kT/C.
+
+| model figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model.sndr_dcfs_db, tone at dC full scale (-9.1 dBFS) | 68.1 | 67.7 | 68.1 | 70.2 |
+| model.noise_ff, in-band noise referred to dC full scale | 0.070 fF | 0.073 fF | 0.070 fF | 0.055 fF |
+| model.square_law_pct_fs, per-position loss at dc = 1 | 0.098 | 0.090 | 0.062 | 0.328 |
+| model.g_to_i_pct, G_X 0.5 to 1.5 uS at 25 degrees | +2.37 | +1.99 | +2.21 | +2.58 |
+
+The ratio error is worst at ff_hot, where the chip's capacitors sit 10 %
+below the separate sensor's, the positions' C_xin differ most, and the
+sense-node loss becomes the square law of design review R27 (0.33 % of
+the 0.37 %). At ss_hot and ss_cold the worst point lies at the null of
+the corner's i (dc = 0.94) with OTA1 at its 70 dB floor.
+
+The agreement compares the state-corrected 64-cycle i of the tracking
+sensor at dc = 1: the model reads 0.3457, 0.3399, 0.3447 and 0.3449 at tt,
+ss_hot, ss_cold and ff_hot, the transistors 0.3446, 0.3325, 0.3410 and
+0.3447. The model's fixed-sensor i is compared with the fixed_sensor bench
+of the same CI run in the next table, because the agreement's tracking
+sensor follows the MIM corner and cannot show the per-position loss
+(design review R35).
+
+| corner, dc | fixed_sensor bench i | model i | difference |
+|---|---|---|---|
+| ss_cold, 0 | -0.5821 | -0.5755 | 0.95 % FS |
+| ss_cold, 1 | +0.0375 | +0.0399 | 0.34 % FS |
+| ff_hot, 0 | -0.0384 | -0.0335 | 0.70 % FS |
+| ff_hot, 1 | +0.7140 | +0.7102 | 0.54 % FS |
+
+The model places the excitation phase at which G_X goes to q alone at
+22.75 degrees at tt, while G steps on the transistors give 24.04 degrees
+(note "Excitation phase at which G goes to q alone"), so its leak of G
+into i at the benches' 25 degrees is about twice the transistors' (+2.37 %
+against +1.20 % of full scale for a 1 uS step). The agreement point
+carries 0.5 uS, where the difference is about 0.6 % of full scale. This
+is listed as model_phase in `signoff/pending`.
+
+The next table gives the rows of the project's own configuration, which
 hold the input-range and sense-node budgets of the design, from the same
-CI run (arrays extracted).
+CI run (arrays extracted). The c_xin_spread row holds at tt, and the
+other corners' figures are those that the same inmux runs print.
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -74,7 +123,7 @@ CI run (arrays extracted).
 | sense_node_loss, kappa.w_kappa_pct | at most 1.5 % | 2.39 | 3.17 | 2.21 | 2.77 |
 | u3_isolation, inmux.u3_change_pct_fs | at most 0.05 % FS | 0.0078 | 0.0086 | 0.0086 | 0.0071 |
 
-The third table gives the drawn cells. Each is signed off alone by its own
+The last table of this section gives the drawn cells. Each is signed off alone by its own
 configuration of kind analog (DRC with the kit's KLayout deck, LVS by
 netgen, and its row simulated on the extracted netlist), and each ends in
 SIGNOFF PASS. The planted layout faults of the OTA (cascode gates on
@@ -95,7 +144,8 @@ The ratio errors are in percent. The plots `doc/ota_layout.png` and
 The tracking figure is the raw N = 8 word of the decimator, which moves
 in steps of 1.12 % of full scale: at dc = 0.25 and 0.75 the design value
 lies 0.4 of a step from a word, which reads 0.45 %, and at dc = 0.5 the
-word is exact; each mismatch sample reads 0.45 % as well. The row is set
+word is exact. The mismatch row reads the state-corrected 64-cycle word,
+which carries no quantisation, so its samples differ. The row is set
 by the word's quantisation and not by the loop, as a 20 us copy of the deck at ff_hot
 showed on the schematic (summing node within 0.9 mV of vcm before the fall
 of ph2, v1 within 0.81 V). The test-mode step is worst at ss_hot, where the
@@ -222,47 +272,44 @@ before the bench's step marks, which keep the runs alive at ss_cold, added
 6 %. The note "CPU time of the whole modulator" records each attempt. With
 the goal missed, the function run stays outside CI.
 
-The CI run (`.ci/run`) on a clean clone of 09b9b50, with an empty HOME on
-this host (8 cores), took 4799 s of wall time and 606.7 minutes of CPU;
-the modulator's rows took 4700 s of it, and the test command and the four
-cell configurations the other 99 s. That is above the 60 minutes
-that the plan gives CI on 8 cores. No work in it is duplicated: each row
-runs one word at each of its corner and dc points, as the limits name them
-(12 tracking points and 4 mismatch samples of 146.2 us, which take 72 % of
-the CPU), and each word starts after twice the slowest start of its deck.
-The one cut made is the start-up deck's step ceiling: it kept a 2 ns
-ceiling for its whole 60 us, and now holds 2 ns steps only over the first
-3 us, where the bench's step marks place them while the supply is below
-about 1 V, which took 18 % fewer iterations (178,229 against 217,674 at
-ff_hot) with the same figure at all four corners and at two more
-excitation phases at ss_cold. The rest of the excess is the cost per
-simulated microsecond, about 1.5 times the counted goal of the table above
-(`cpu` in `signoff/pending`); `signoff run` takes the tracking runs first,
-16 of them in two waves of 23 to 31 minutes, and the shorter runs after
-them.
+The CI run (`.ci/run`) on a clean clone of 259e7aa, with an empty HOME on
+this host (8 cores), took 2656 s of wall time, of which the modulator's
+sign-off took 2508 s, its two planted faults 49 s, and the test command,
+the build and the four cell configurations the rest. This host took about
+1.9 ms a Newton iteration with eight runs side by side, against the 3.8 ms
+that the allowances assume for the slower hosts. At 3.8 ms the same
+runs, 9.95 million iterations, would take about 630 CPU minutes, or
+about 79 minutes on 8 cores before the block decks and the faults, within
+the 100 minutes that CI may take. No work in it is duplicated: each row runs one word at
+each of its corner and dc points, as the limits name them, and each word
+starts after twice the slowest start of its deck. The 12 raw-word
+tracking runs take 53 % of the iterations.
 
 The table gives the Newton iterations and the CPU time of each run of the
 same CI run, eight runs side by side, with the CPU seconds per simulated
 microsecond and the allowance that `signoff/elebpsd.toml` gives the bench
 (iterations x 3.8 ms x 1.25 at the slowest corner). For the whole-circuit
-decks the CPU time is ngspice's own count; the block decks print none, and
-their times are those of the run folders (one thread each). The plan's
-ceiling of 1.3 s per simulated microsecond was set before the cost was
-counted in iterations (R17 revised); the counted goal is that of the table
-above.
+decks the CPU time is ngspice's own count, and for the model and
+agreement benches the block runs' and the tracking run's own counts; the
+other block decks print none, and their times are those of the run
+folders (one thread each). The figures were read from the run logs of the
+CI run.
 
 | bench | runs | simulated | iterations | CPU per run | CPU per simulated us | allowance |
 |---|---|---|---|---|---|---|
-| tracking | 16 | 146.2 us | 419,739 to 450,434 | 1393 s to 1803 s | 9.5 s to 12.3 s | 36 min |
-| testmode | 4 | 79.2 us | 233,802 to 250,086 | 807 s to 925 s | 10.2 s to 11.7 s | 20 min |
-| startup | 4 | 60 us | 169,084 to 181,109 | 594 s to 760 s | 9.9 s to 12.7 s | 15 min |
-| fixed_sensor | 4 | 49.2 us | 156,703 to 158,045 | 516 s to 593 s | 10.5 s to 12.0 s | 13 min |
-| power | 1 | 22 us | 77,709 | 288 s | 13.1 s | 7 min |
-| inmux | 4 | 6 x 4 us | not printed | 177 s to 247 s | 7.4 s to 10.3 s | none set |
-| kappa | 4 | 6.02 us | not printed | 128 s to 161 s | 21 s to 27 s | none set |
-| integrator | 4 | 3.02 us | not printed | 48 s to 57 s | 16 s to 19 s | none set |
-| ota_loop, ota_ac | 4 each | AC only | not printed | 3 s to 45 s | | none set |
-| function (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
+| tracking, N = 8 word | 12 | 146.2 us | 419,739 to 450,434 | 744 s to 938 s | 5.1 s to 6.4 s | 36 min |
+| tracking, 64-cycle word (mismatch) | 8 | 49.7 us | 160,008 to 162,995 | 270 s to 302 s | 5.4 s to 6.1 s | 36 min |
+| testmode | 4 | 79.2 us | 233,802 to 250,086 | 428 s to 445 s | 5.4 s to 5.6 s | 20 min |
+| startup | 4 | 60 us | 169,084 to 181,109 | 292 s to 305 s | 4.9 s to 5.1 s | 15 min |
+| fixed_sensor | 4 | 49.2 us | 156,703 to 158,045 | 296 s to 340 s | 6.0 s to 6.9 s | 13 min |
+| power | 1 | 22 us | 77,709 | 146 s | 6.6 s | 7 min |
+| agreement, block runs and tracking at dc = 1 | 4 | blocks and 49.7 us | 45,999 to 47,897 and 152,669 to 162,360 | 31 s to 37 s and 273 s to 317 s | | 17 min |
+| model, block runs and the model | 4 | blocks | 45,999 to 47,897 | 35 s to 38 s (run folder) | | 5 min |
+| inmux | 4 | 6 x 4 us | not printed | 138 s to 157 s | 5.8 s to 6.5 s | none set |
+| kappa | 4 | 6.02 us | not printed | 74 s to 109 s | 12 s to 18 s | none set |
+| integrator | 4 | 3.02 us | not printed | 24 s to 28 s | 8 s to 9 s | none set |
+| ota_loop, ota_ac | 4 each | AC only | not printed | 1 s to 19 s | | none set |
+| function_long (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
 
 ## 5. Open items
 
@@ -276,5 +323,7 @@ arrays extracted (note "Whole-circuit starts with the extracted OTA"). A
 have to be measured again first.
 The switch resistance budgets are missed at slow MOS and 125 C (document
 "Crossing corners"), and 262 of 274 devices exceed an sg13_hv card limit
-at ff_hot (document "Device rating"). The model, the decimator's
+at ff_hot (document "Device rating"). The model's phase of the
+conductance and its loop coefficient are listed as model_phase and
+loop_coefficient. The five-step function row, the decimator's
 self-checking bench and flow, and the datasheet are not built yet.

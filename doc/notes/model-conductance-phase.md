@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-The tracking deck at tt (schematic OTA, extracted arrays, dc = 1, state-corrected 64-cycle words) and the model on the block-run parameters of tt give the G-only phase and the leak of G into i below. The G step is G_X from 0.5 uS to 1.5 uS.
+The tracking deck at tt (schematic OTA, extracted arrays, dc = 1, state-corrected 64-cycle words) and the model on the block-run parameters of tt (model/blocks.py as of 5f9eaec) give the G-only phase and the leak of G into i below. The G step is G_X from 0.5 uS to 1.5 uS.
 
 | source | G step at 22.5 degrees | G step at 25 degrees | G-only phase | slope per degree |
 |---|---|---|---|---|
