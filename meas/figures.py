@@ -221,7 +221,7 @@ def _scale(path):
         raise ValueError(f"{path}: {error}") from None
 
 
-def _word_cycles(path):
+def word_cycles(path):
     """The word length that the deck wrote, a whole number of carrier periods."""
     value = _scale(path)
     if value != int(value) or value < 4 or value % 4:
@@ -293,7 +293,7 @@ def main(argv=None):
     try:
         dc = args.dc if args.dc is not None else _environment_dc()
         if args.length_file is not None:
-            length = _word_cycles(args.rundir / args.length_file)
+            length = word_cycles(args.rundir / args.length_file)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

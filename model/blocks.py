@@ -143,9 +143,18 @@ def run_deck(name, folder, header, netlist):
     if name in DECK_FILES:
         (folder / DECK_FILES[name]).unlink(missing_ok=True)
 
+    text, cpu = simulate(deck, log)
+    return figures(text, DECK_FIGURES[name]), iterations(text), cpu
+
+
+def simulate(deck, log):
+    """Run ngspice on a deck in its own folder; the log's text and the CPU seconds.
+
+    Any line that voids a run, or a non-zero exit, raises BlockError.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
                               stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -156,8 +165,7 @@ def run_deck(name, folder, header, netlist):
         raise BlockError(f"{errors[0]} (see {log})")
     if done.returncode != 0:
         raise BlockError(f"ngspice exit code {done.returncode} (see {log})")
-    values = figures(text, DECK_FIGURES[name])
-    return values, iterations(text), cpu
+    return text, cpu
 
 
 # ======================================================================

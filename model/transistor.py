@@ -1,9 +1,7 @@
 # ----------------------------------------------------------------------
 # transistor.py  tracking deck run inside a command bench
 # ----------------------------------------------------------------------
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from meas import figures, words
@@ -63,7 +61,6 @@ def tracking_deck(header, netlist, dc, word_cycles, deck=DECK):
 # Run
 # ======================================================================
 
-
 def run(folder, header, netlist, dc=1.0, word_cycles=64):
     """Run the tracking deck in folder; the state-corrected i of its word."""
     folder = Path(folder)
@@ -77,18 +74,14 @@ def run(folder, header, netlist, dc=1.0, word_cycles=64):
     deck.write_text(tracking_deck(header, netlist, dc, word_cycles))
 
     log = folder / "tracking.log"
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode:
-        raise ValueError(f"tracking run: ngspice exit status {done.returncode}; see {log}")
-    if errors := blocks.log_errors(text):
-        raise ValueError(f"tracking run: {errors[0]}; see {log}")
+    try:
+        text, _ = blocks.simulate(deck, log)
+    except blocks.BlockError as error:
+        raise ValueError(f"tracking run: {error}") from None
     if "run stopped at" in text:
         raise ValueError(f"tracking run stopped early; see {log}")
 
-    length = figures._word_cycles(folder / "word.txt")
+    length = figures.word_cycles(folder / "word.txt")
     samples = words.load_samples(folder / "samples.txt", min_cycles=length + 2)
     return figures.tracking(samples, dc, 0, length)["i_corr"], blocks.iterations(text)
 
