@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------
-* int1_stage.spice  supplies, C_s2 load and operating point of integrator 1
+* int1_stage.spice  supplies and operating point of integrator 1
 * ----------------------------------------------------------------------
 * Included by the integrator and kappa decks, after their instances. Needs
 * XINT1 on the nets sum, v1p and v1n, and the clock generator's phases.
 
 * ======================================================================
-* Supplies, references and clock
+* Supplies and references
 * ======================================================================
 Vdd    vdd     0 {vdd}
 Vss    vss     0 0
@@ -19,27 +19,6 @@ Vrefn  vrefn_s 0 0.5
 Rrefn  vrefn_s vrefn 50
 Iref   vdd     ibias 10u
 Rref   vdd     ibias 10meg
-
-Vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
-Rclk   clk_s   clk 50
-
-* ======================================================================
-* Load, C_s2 of integrator 2 switched as in int2
-* ======================================================================
-* In phi1 plates a go to a vcm stand-in for the integrator 2 virtual ground.
-Xcs2   s2pa s2pb s2na s2nb vcm vcm vcm vcm vss caps_int2
-Xspa1  s2pa vcm  ph2e ph2eb vdd vss swtg
-Xspa2  s2pa vcm  ph1  ph1b  vdd vss swtg
-Xsna1  s2na vcm  ph2e ph2eb vdd vss swtg
-Xsna2  s2na vcm  ph1  ph1b  vdd vss swtg
-Xspb1  s2pb v1n  ph2  ph2b  vdd vss swtg
-Xspb2  s2pb vcm  ph1  ph1b  vdd vss swtg
-Xsnb1  s2nb v1p  ph2  ph2b  vdd vss swtg
-Xsnb2  s2nb vcm  ph1  ph1b  vdd vss swtg
-Cwpa   s2pa    vss  10f
-Cwna   s2na    vss  10f
-Cwpb   s2pb    vss  10f
-Cwnb   s2nb    vss  10f
 
 * ======================================================================
 * Operating point

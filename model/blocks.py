@@ -26,6 +26,8 @@ R_VCM         = 50.0
 C_VCM         = 10e-9
 MIM_MISMATCH  = 0.01                # relative sigma times sqrt(area in um^2)
 NOISE_FROM_HZ = 1e3
+V1_NOISE_BAND = (100e3, 1e9)        # flicker below stays near DC once sampled
+FALLEN_SHARE  = 0.01                # f S(f) at the top of the band, against the variance
 SETTLE_BAND   = (0.02, 2e-4)        # error of the step, fitted for tau
 LOBE_FLOOR    = 10.0                # lobes below a decade above band[1] are not fitted
 MIN_TAIL      = 5e-9
@@ -41,7 +43,7 @@ KEYS = [
     "int1_tau_s", "int1_slew_v_per_s", "int1_window_s",
     "int2_tau_s", "int2_slew_v_per_s", "int2_window_s",
     "z_sum_re_ohm", "z_sum_im_ohm", "c_xin_chip_f",
-    "t_phi1_fall_s", "t_phi2_fall_s", "comparator_offset_v", "ota1_noise_v2",
+    "t_phi1_fall_s", "t_phi2_fall_s", "comparator_offset_v", "ota1_noise_v2", "v1_noise_v2",
     "z_vcm_re_ohm", "z_vcm_im_ohm", "c_fb_sigma_rel", "c_dac_sigma_rel",
 ]
 
@@ -53,12 +55,14 @@ DECK_FIGURES = {
     "c_xin":       ["c_xin_pos0_f", "c_xin_pos1_f", "c_xin_pos2_f", "c_xin_pos3_f"],
     "comparator":  ["comparator_offset_v", "comparator_hysteresis_v"],
     "ota_noise":   [],
+    "v1_noise":    [],
     "clkgen":      [],
     "int1_settle": [],
     "int2_settle": [],
 }
 DECK_FILES = {
     "ota_noise":   "ota_noise.txt",
+    "v1_noise":    "v1_noise.txt",
     "clkgen":      "clkgen.txt",
     "int1_settle": "int1_settle.txt",
     "int2_settle": "int2_settle.txt",
@@ -453,6 +457,22 @@ def noise_power(frequency, density, f_high, f_low=NOISE_FROM_HZ):
     return float(np.trapezoid(psd, grid))
 
 
+def sampled_variance(frequency, density, band=V1_NOISE_BAND, share=FALLEN_SHARE):
+    """Integral of density^2 over band, which must reach where the density has fallen away.
+
+    A density falling as 1/f or faster leaves f S(f) or less above f, so
+    f S(f) at the top of the band within share of the variance bounds what
+    the band leaves out.
+    """
+    low, high = band
+    variance = noise_power(frequency, density, high, low)
+    top = float(np.exp(np.interp(math.log(high), np.log(frequency), np.log(density ** 2))))
+    if high * top > share * variance:
+        raise BlockError(f"the noise density has not fallen away at {high:g} Hz: "
+                         f"f S(f) is {high * top:.3g} V^2 against {variance:.3g} V^2 in the band")
+    return variance
+
+
 def vcm_impedance(resistance=R_VCM, capacitance=C_VCM, frequency=F_EXC):
     """The bench's vcm source, R to the reference with C to ground."""
     return resistance / (1.0 + 2j * math.pi * frequency * resistance * capacitance)
@@ -599,9 +619,15 @@ def parameters(folder, env, results):
 
     ota1_noise_v2 is an estimate: the open-loop input-referred density of
     OTA1 in phi2 integrated from 1 kHz to 1/(2 pi int1_tau_s), because
-    ngspice has no periodic noise analysis. z_sum is v(xin) - v(vcm) over
-    the current through the transfer switch, so it holds the switch and the
-    summing node but not the capacitance on xin, which c_xin_chip_f gives.
+    ngspice has no periodic noise analysis. v1_noise_v2 is an estimate in
+    the same way: the closed-loop density of v1 in phi2 integrated from
+    100 kHz to 1 GHz. Below 100 kHz the density rises as flicker, which
+    stays near DC once sampled and never folds onto fs/4. Above, it is flat
+    to a few MHz and has fallen 45 to 48 dB by 1 GHz, so the integral is
+    the variance of a white sample whose folded density at fs/4 is the run's.
+    z_sum is v(xin) - v(vcm) over the current through the transfer switch,
+    so it holds the switch and the summing node but not the capacitance on
+    xin, which c_xin_chip_f gives.
     """
     vdd = float(env["SIGNOFF_VDD"])
     half = vdd / 2.0
@@ -623,6 +649,11 @@ def parameters(folder, env, results):
     with deck("ota_noise"):
         frequency, (density,) = load_waveform(folder / DECK_FILES["ota_noise"], 1)
         noise = noise_power(frequency, density, 1.0 / (2.0 * math.pi * int1["tau_s"]))
+
+    # closed-loop noise of v1 as integrator 2 samples it
+    with deck("v1_noise"):
+        frequency, (density,) = load_waveform(folder / DECK_FILES["v1_noise"], 1)
+        v1_noise = sampled_variance(frequency, density)
 
     with deck("caps"):
         areas = array_areas(Path(env["SIGNOFF_NETLIST"]).read_text())
@@ -653,6 +684,7 @@ def parameters(folder, env, results):
         "t_phi2_fall_s":       t_phi2_fall,
         "comparator_offset_v": results["comparator"]["comparator_offset_v"],
         "ota1_noise_v2":       noise,
+        "v1_noise_v2":         v1_noise,
         "z_vcm_re_ohm":        z_vcm.real,
         "z_vcm_im_ohm":        z_vcm.imag,
         "c_fb_sigma_rel":      ratio_sigma(areas["c_fb"], areas["c_i1"]),

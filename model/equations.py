@@ -222,8 +222,9 @@ def input_units(params, window, loss=0.0, vcm=0.0, mismatch=False):
 # Noise estimates
 # ======================================================================
 # Estimates, not simulated noise: kT of each sampling capacitor for each
-# of the two switch openings of a cycle, and the OTA1 noise that a transfer
-# samples, times the capacitance that leaves the summing node with it.
+# of the two switch openings of a cycle, the OTA1 noise that a transfer
+# samples, times the capacitance that leaves the summing node with it, and
+# the noise of v1 in phi2 that integrator 2 samples with v1.
 
 def thermal_energy(params):
     return BOLTZMANN * (params.temp_c + KELVIN)
@@ -242,6 +243,12 @@ def integrator2_noise(params):
     # v2_diff^2 = 2 (2 kT C_s2) / C_I2^2, both halves
     variance = 2.0 * 2.0 * thermal_energy(params) * params.c_s2_f / params.c_i2_f ** 2
     return math.sqrt(variance) / v2_volts(params)
+
+
+def sampled_v1_noise(params, transfer2):
+    """Sigma of the v1 noise that each transfer into integrator 2 takes, in units of v2."""
+    # sigma_v2 = transfer2 sqrt(v1_noise_v2) C_I1 / (2 Q_FS)
+    return transfer2 * math.sqrt(params.v1_noise_v2) / v1_volts(params)
 
 
 # ======================================================================

@@ -120,7 +120,9 @@ def step(params, x, capacitance, effects=ALL_EFFECTS, seed=0):
     if "noise" in effects:
         generator = np.random.default_rng(seed)
         x = x + generator.normal(0.0, equations.integrator1_noise(params, capacitance), len(x))
-        noise2 = generator.normal(0.0, equations.integrator2_noise(params), len(x))
+        sigma2 = math.hypot(equations.integrator2_noise(params),
+                            equations.sampled_v1_noise(params, loop.transfer2))
+        noise2 = generator.normal(0.0, sigma2, len(x))
     return equations.run(x, loop, noise2)
 
 

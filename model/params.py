@@ -36,6 +36,7 @@ class Params:
     t_phi2_fall_s:       float
     comparator_offset_v: float
     ota1_noise_v2:       float
+    v1_noise_v2:         float
     z_vcm_re_ohm:        float
     z_vcm_im_ohm:        float
     c_fb_sigma_rel:      float
@@ -61,7 +62,7 @@ POSITIVE = {
     "int2_tau_s", "int2_slew_v_per_s", "int2_window_s",
     "t_phi1_fall_s", "t_phi2_fall_s",
 }
-NON_NEGATIVE = {"ota1_noise_v2", "c_fb_sigma_rel", "c_dac_sigma_rel"}
+NON_NEGATIVE = {"ota1_noise_v2", "v1_noise_v2", "c_fb_sigma_rel", "c_dac_sigma_rel"}
 
 
 def _number(source, key, value):
@@ -181,6 +182,7 @@ def ideal():
         t_phi2_fall_s=500e-9,
         comparator_offset_v=0.0,
         ota1_noise_v2=0.0,
+        v1_noise_v2=0.0,
         z_vcm_re_ohm=0.0,
         z_vcm_im_ohm=0.0,
         c_fb_sigma_rel=0.0,

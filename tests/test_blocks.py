@@ -271,6 +271,21 @@ def test_noise_outside_spectrum_fails():
         blocks.noise_power(frequency, -np.ones_like(frequency), 1e7)
 
 
+def test_sampled_variance_of_v1():
+    # 300 nV/sqrt(Hz) to 10 MHz, then falling as 1/f: 9e-14 (1e7 - 1e5) in
+    # the flat part and 9e-14 1e7 (1 - 1e7 / 1e9) above it
+    frequency = np.geomspace(1e3, 1e9, 121)
+    density = 300e-9 * np.minimum(1.0, 1e7 / frequency)
+    expected = 9e-14 * (1e7 - 1e5) + 9e-14 * 1e7 * (1.0 - 1e-2)
+    assert blocks.sampled_variance(frequency, density) == pytest.approx(expected, rel=2e-3)
+
+    # flat to the top of the sweep, or a sweep short of the band
+    with pytest.raises(blocks.BlockError, match="fallen away"):
+        blocks.sampled_variance(frequency, np.full_like(frequency, 300e-9))
+    with pytest.raises(blocks.BlockError):
+        blocks.sampled_variance(frequency[:-10], density[:-10])
+
+
 def test_vcm_impedance():
     z = blocks.vcm_impedance()
     assert z.real == pytest.approx(14.420, abs=1e-3)
@@ -372,14 +387,15 @@ def test_missing_waveform_fails(tmp_path):
 def test_check_needs_every_key():
     values = json.loads((Path(__file__).parent / "cases" / "blocks" / "parameters.json").read_text())
     assert blocks.check(dict(values)) == values
-    for key in ("ota1_noise_v2", "corner"):
+    for key in ("ota1_noise_v2", "v1_noise_v2", "corner"):
         broken = dict(values)
         del broken[key]
         with pytest.raises(blocks.BlockError):
             blocks.check(broken)
-    broken = dict(values, int1_tau_s=math.nan)
-    with pytest.raises(blocks.BlockError):
-        blocks.check(broken)
+    for key in ("int1_tau_s", "v1_noise_v2"):
+        broken = dict(values, **{key: math.nan})
+        with pytest.raises(blocks.BlockError, match=key):
+            blocks.check(broken)
     broken = dict(values, c_xin_chip_f=values["c_xin_chip_f"][:3])
     with pytest.raises(blocks.BlockError):
         blocks.check(broken)
@@ -409,7 +425,7 @@ def test_runner_stops_on_ngspice_error(tmp_path, monkeypatch, capsys):
 
 
 def write_runs(folder):
-    """Waveform files of the four waveform decks, in wrdata's column pairs."""
+    """Waveform files of the five waveform decks, in wrdata's column pairs."""
     time, ph1, ph2 = phases(late=1e-9)
     np.savetxt(folder / "clkgen.txt", np.column_stack((time, ph1, time, ph2)))
     time, v = step_response(stop=520e-9)
@@ -420,6 +436,7 @@ def write_runs(folder):
         (time, v, time, pulse(time, 11e-9, 253e-9), time, pulse(time, 11e-9, 249e-9))))
     frequency = np.geomspace(1e3, 1e9, 121)
     np.savetxt(folder / "ota_noise.txt", np.column_stack((frequency, np.full_like(frequency, 6e-9))))
+    np.savetxt(folder / "v1_noise.txt", np.column_stack((frequency, 300e-9 * np.minimum(1.0, 1e7 / frequency))))
 
 
 RESULTS = {
@@ -451,11 +468,13 @@ def test_parameters_from_runs(tmp_path):
     assert values["int2_window_s"] == pytest.approx(242e-9, abs=0.05e-9)
     bandwidth = 1 / (2 * math.pi * values["int1_tau_s"])
     assert values["ota1_noise_v2"] == pytest.approx(36e-18 * (bandwidth - 1e3), rel=1e-3)
+    assert values["v1_noise_v2"] == pytest.approx(9e-14 * 2.0 * (1e7 - 1e5), rel=2e-3)
     assert values["c_xin_chip_f"] == [5.6e-12, 3.2e-12, 3.5e-12, 5.4e-12]
     assert values["c_dac_sigma_rel"] == pytest.approx(0.01 * math.sqrt(1 / (2 * UNIT) + 1 / (10 * UNIT)))
 
 
-@pytest.mark.parametrize("name", ["clkgen.txt", "int1_settle.txt", "int2_settle.txt", "ota_noise.txt"])
+@pytest.mark.parametrize("name", ["clkgen.txt", "int1_settle.txt", "int2_settle.txt", "ota_noise.txt",
+                                  "v1_noise.txt"])
 def test_parameters_name_the_deck_of_a_missing_run(tmp_path, name):
     write_runs(tmp_path)
     (tmp_path / name).unlink()

@@ -250,6 +250,53 @@ def test_noise_estimate_and_seed():
     assert not np.array_equal(first, other)
 
 
+def test_sampled_v1_noise_in_units_of_v2():
+    # 1 mV rms of v1_diff is 1 mV / (2 Q_FS / C_I1) = 1 mV / 0.4 V of v1,
+    # which the ideal transfer 1 and a transfer of 0.9 carry into v2
+    corner = replace(v1_noise_v2=1e-6)
+    assert equations.v1_volts(corner) == pytest.approx(0.4, rel=1e-12)
+    assert equations.sampled_v1_noise(corner, 1.0) == pytest.approx(2.5e-3, rel=1e-12)
+    assert equations.sampled_v1_noise(corner, 0.9) == pytest.approx(2.25e-3, rel=1e-12)
+    assert equations.sampled_v1_noise(replace(v1_noise_v2=4e-6), 1.0) == pytest.approx(5e-3, rel=1e-12)
+    assert equations.sampled_v1_noise(IDEAL, 1.0) == 0.0
+
+
+def test_step_adds_the_v1_noise_to_integrator_2():
+    corner = replace(temp_c=27.0, v1_noise_v2=1e-6)
+    x = np.zeros(400)
+    constants = equations.loop_constants(corner, 4.75e-12)
+    generator = np.random.default_rng(3)
+    noise1 = generator.normal(0.0, equations.integrator1_noise(corner, 4.75e-12), len(x))
+    sigma2 = math.hypot(equations.integrator2_noise(corner), 2.5e-3 * constants.transfer2)
+    noise2 = generator.normal(0.0, sigma2, len(x))
+    for model, expected in zip(figures.step(corner, x, 4.75e-12, seed=3),
+                               equations.run(x + noise1, constants, noise2)):
+        assert np.array_equal(model, expected)
+
+
+@pytest.mark.parametrize("value, words", [
+    (None, "missing key v1_noise_v2"),
+    (math.nan, "v1_noise_v2 is nan, not a finite number"),
+    (math.inf, "v1_noise_v2 is inf, not a finite number"),
+    (-1e-6, "v1_noise_v2 is -1e-06, negative"),
+    ("1e-6", "v1_noise_v2 is '1e-6', not a number"),
+])
+def test_missing_or_garbled_v1_noise_fails(value, words):
+    data = json.loads((CASES / "tt.json").read_text())
+    if value is None:
+        del data["v1_noise_v2"]
+    else:
+        data["v1_noise_v2"] = value
+    with pytest.raises(ValueError, match=words):
+        params.from_dict(data)
+
+
+def test_v1_noise_lowers_sndr():
+    corner = params.load(CASES / "tt.json")
+    quiet = dataclasses.replace(corner, v1_noise_v2=0.0)
+    assert figures.sndr_db(corner) < figures.sndr_db(quiet) - 3.0
+
+
 def test_unknown_effect_fails():
     with pytest.raises(ValueError, match="unknown effect"):
         figures.tracking_i(IDEAL, 0.5, effects={"gian"})
