@@ -43,7 +43,9 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 .control
 set num_threads=1
 save vdd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit
-tran 2n $&t_stop 0 10n uic
+* The 0.1 ns step sets a small first time step: from the uic state a
+* 2 ns step stops on the first Newton steps at some corners.
+tran 0.1n $&t_stop 0 10n uic
 rusage all
 
 * a run that stopped early writes no rows, so the post script finds no figure
@@ -55,7 +57,7 @@ end
 echo "mim_scale = $&mim_scale"
 echo "$&mim_scale" > scale.txt
 
-* regular 2 ns grid for the sample rows
+* regular grid for the sample rows
 linearize
 source $ROOT/benches/rows.control
 .endc

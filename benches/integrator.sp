@@ -124,8 +124,8 @@ XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 * Load, integrator 2 as in the modulator
 * ======================================================================
 * Its outputs run free: C_fb of integrator 1 takes the sources above.
-XINT2  v1p v1n v2p_free v2n_free vcm nbias pbias ncas pcas
-+      ph1 ph1b ph2 ph2b ph2e ph2eb vdd vss int2
+XINT2  v1n v2p_free v2n_free vcm nbias pbias ncas pcas
++      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int2
 
 * The amplifier inputs and the CMFB node of integrator 2 have no DC path in
 * a held phase. Three switches give them 10 Mohm paths for the operating
@@ -139,8 +139,8 @@ Sdccm2 cm2_dc  xint2.cm2 dcon 0 swdc
 * ======================================================================
 * Measured output
 * ======================================================================
-* the differential output that integrator 2 samples
-Eout   out     0 v1p v1n 1
+* v1 as integrator 2 takes it, twice v1n against vcm
+Eout   out     0 vcm v1n 2
 
 .include $ROOT/benches/int1_stage.spice
 

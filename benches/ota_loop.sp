@@ -119,12 +119,12 @@ Ic2    0       cmi2 0 ac 0
 Xcap2  s2pa s2pb s2na s2nb ip2 o2n in2 o2p vss caps_int2
 Xspa1  s2pa vcm  ph2e ph2eb vdd vss swtg
 Xspa2  s2pa ip2  ph1  ph1b  vdd vss swtg
-Xsna1  s2na vcm  ph2e ph2eb vdd vss swtg
-Xsna2  s2na in2  ph1  ph1b  vdd vss swtg
 Xspb1  s2pb o1n  ph2  ph2b  vdd vss swtg
-Xspb2  s2pb vcm  ph1  ph1b  vdd vss swtg
-Xsnb1  s2nb o1p  ph2  ph2b  vdd vss swtg
-Xsnb2  s2nb vcm  ph1  ph1b  vdd vss swtg
+Xspb2  s2pb vcm  ph1e ph1eb vdd vss swtg
+Xsna1  s2na vcm  ph2  ph2b  vdd vss swtg
+Xsna2  s2na in2  ph1e ph1eb vdd vss swtg
+Xsnb1  s2nb vcm  ph2  ph2b  vdd vss swtg
+Xsnb2  s2nb o1n  ph1  ph1b  vdd vss swtg
 Xcmp   o2p o2n ph1b bit bitb vdd vss comparator
 
 Cw2ip  ip2     vss  20f

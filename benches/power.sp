@@ -44,7 +44,9 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 .control
 set num_threads=1
 save vdd_src vddd_src i(Vvdd) i(Vvddd) vdd vcm xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit
-tran 2n $&t_stop 0 10n uic
+* The 0.1 ns step sets a small first time step: from the uic state a
+* 2 ns step stops on the first Newton steps at some corners.
+tran 0.1n $&t_stop 0 10n uic
 rusage all
 
 * a run that stopped early writes no rows, so the post script finds no start figure
@@ -72,7 +74,7 @@ if p_avg > 0
   end
 end
 
-* regular 2 ns grid for the start rows
+* regular grid for the start rows
 linearize
 
 source $ROOT/benches/rows.control

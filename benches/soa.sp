@@ -43,7 +43,9 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 set num_threads=1
 set filetype=binary
 save all
-tran 2n $&t_stop 0 10n uic
+* The 0.1 ns step sets a small first time step: from the uic state a
+* 2 ns step stops on the first Newton steps at some corners.
+tran 0.1n $&t_stop 0 10n uic
 rusage all
 
 let t_end = time[length(time) - 1]

@@ -48,7 +48,9 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 set num_threads=1
 save vdd vddd vcm dc_level xdut.v2p xdut.v2n xdut.v1p xdut.v1n xdut.bit valid
 + i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0
-tran 2n $&t_stop 0 10n uic
+* The 0.1 ns step sets a small first time step: from the uic state a
+* 2 ns step stops on the first Newton steps at some corners.
+tran 0.1n $&t_stop 0 10n uic
 rusage all
 
 * a run that stopped early writes no rows, so the post script finds no figure
@@ -58,7 +60,7 @@ if t_end lt t_stop - 1n
   quit
 end
 
-* regular 2 ns grid for the sample rows
+* regular grid for the sample rows
 linearize
 
 * word length for the post script

@@ -499,3 +499,9 @@ first netlists, with the fix that was made.
        PSP internal gate nodes a capacitance; 48 of 48 short runs start
      - 3 us copies of the whole-circuit decks at the four corners; every
        corner in CI
+   * - v1p, held by OTA1's CMFB alone, carried its output common mode and
+       the bias lines' noise and kicks into v1 (model SNDR 67.6 dB, drawn
+       settling 238.7 ns at ff_hot)
+     - serious
+     - integrator 2 takes v1 as 2 (vcm - v1n)
+     - model bench, integrator bench in ``signoff/int1.toml``

@@ -27,7 +27,7 @@ C_VCM         = 10e-9
 MIM_MISMATCH  = 0.01                # relative sigma times sqrt(area in um^2)
 NOISE_FROM_HZ = 1e3
 V1_NOISE_BAND = (100e3, 1e9)        # flicker below stays near DC once sampled
-FALLEN_SHARE  = 0.01                # f S(f) at the top of the band, against the variance
+FALLEN_DB     = 20.0                # density at the top of the band below its peak
 SETTLE_BAND   = (0.02, 2e-4)        # error of the step, fitted for tau
 LOBE_FLOOR    = 10.0                # lobes below a decade above band[1] are not fitted
 MIN_TAIL      = 5e-9
@@ -457,19 +457,22 @@ def noise_power(frequency, density, f_high, f_low=NOISE_FROM_HZ):
     return float(np.trapezoid(psd, grid))
 
 
-def sampled_variance(frequency, density, band=V1_NOISE_BAND, share=FALLEN_SHARE):
-    """Integral of density^2 over band, which must reach where the density has fallen away.
+def sampled_variance(frequency, density, band=V1_NOISE_BAND, fallen_db=FALLEN_DB):
+    """Integral of density^2 over band, whose top must lie past the plateau of the density.
 
-    A density falling as 1/f or faster leaves f S(f) or less above f, so
-    f S(f) at the top of the band within share of the variance bounds what
-    the band leaves out.
+    The sample is the node voltage seen through C_s2 and its two switches,
+    whose bandwidth (about 1.1 pF behind at most 2 kohm) lies below 100 MHz,
+    so the node density above the band does not reach it. The density at
+    the top of the band must be fallen_db below its peak in the band.
     """
     low, high = band
     variance = noise_power(frequency, density, high, low)
+    inside = (frequency >= low) & (frequency <= high)
+    peak = float(np.max(density[inside] ** 2))
     top = float(np.exp(np.interp(math.log(high), np.log(frequency), np.log(density ** 2))))
-    if high * top > share * variance:
+    if 10.0 * math.log10(peak / top) < fallen_db:
         raise BlockError(f"the noise density has not fallen away at {high:g} Hz: "
-                         f"f S(f) is {high * top:.3g} V^2 against {variance:.3g} V^2 in the band")
+                         f"{10.0 * math.log10(peak / top):.1f} dB below its peak, not {fallen_db:g} dB")
     return variance
 
 
@@ -620,11 +623,14 @@ def parameters(folder, env, results):
     ota1_noise_v2 is an estimate: the open-loop input-referred density of
     OTA1 in phi2 integrated from 1 kHz to 1/(2 pi int1_tau_s), because
     ngspice has no periodic noise analysis. v1_noise_v2 is an estimate in
-    the same way: the closed-loop density of v1 in phi2 integrated from
-    100 kHz to 1 GHz. Below 100 kHz the density rises as flicker, which
-    stays near DC once sampled and never folds onto fs/4. Above, it is flat
-    to a few MHz and has fallen 45 to 48 dB by 1 GHz, so the integral is
-    the variance of a white sample whose folded density at fs/4 is the run's.
+    the same way: integrator 2 takes v1 = 2 (vcm - v1n) as one sample of
+    v1n at the end of phi2 and one at the end of phi1, so it is the sum of
+    the closed-loop densities of vcm - v1n in the two held phases, each
+    integrated from 100 kHz to 1 GHz. Below 100 kHz the density rises as
+    flicker, which stays near DC once sampled and never folds onto fs/4.
+    Above, it is flat to about 10 MHz and falls away before 1 GHz, so the
+    integral is the variance of a white sample whose folded density at
+    fs/4 is the run's.
     z_sum is v(xin) - v(vcm) over the current through the transfer switch,
     so it holds the switch and the summing node but not the capacitance on
     xin, which c_xin_chip_f gives.
@@ -650,10 +656,10 @@ def parameters(folder, env, results):
         frequency, (density,) = load_waveform(folder / DECK_FILES["ota_noise"], 1)
         noise = noise_power(frequency, density, 1.0 / (2.0 * math.pi * int1["tau_s"]))
 
-    # closed-loop noise of v1 as integrator 2 samples it
+    # closed-loop noise of v1 = 2 (vcm - v1n), one sample in each phase
     with deck("v1_noise"):
-        frequency, (density,) = load_waveform(folder / DECK_FILES["v1_noise"], 1)
-        v1_noise = sampled_variance(frequency, density)
+        frequency, (phi2, phi1) = load_waveform(folder / DECK_FILES["v1_noise"], 2)
+        v1_noise = sampled_variance(frequency, phi2) + sampled_variance(frequency, phi1)
 
     with deck("caps"):
         areas = array_areas(Path(env["SIGNOFF_NETLIST"]).read_text())

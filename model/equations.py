@@ -29,9 +29,9 @@ def checked_effects(effects):
 # ======================================================================
 # Units
 # ======================================================================
-# v1, v2 and the input x are in units of Q_FS. Only one output of OTA1
-# drives C_I1, so its differential output moves by twice the charge over
-# C_I1, and v1 is read with the same convention as v2:
+# v1, v2 and the input x are in units of Q_FS. Only v1n of OTA1 drives
+# C_I1, and integrator 2 takes v1_diff = 2 (vcm - v1n), which moves by
+# twice the charge over C_I1, so v1 is read with the same convention as v2:
 #   v1 = C_I1 v1_diff / (2 Q_FS),   v2 = C_fb v2_diff / (2 Q_FS)
 # A transfer into integrator 1 then moves v1 by x + y - C_fb v2_diff / Q_FS,
 # which is x + y - 2 v2, and one into integrator 2 moves v2_diff by
@@ -224,7 +224,7 @@ def input_units(params, window, loss=0.0, vcm=0.0, mismatch=False):
 # Estimates, not simulated noise: kT of each sampling capacitor for each
 # of the two switch openings of a cycle, the OTA1 noise that a transfer
 # samples, times the capacitance that leaves the summing node with it, and
-# the noise of v1 in phi2 that integrator 2 samples with v1.
+# the noise of v1n that integrator 2 samples with v1 in both phases.
 
 def thermal_energy(params):
     return BOLTZMANN * (params.temp_c + KELVIN)

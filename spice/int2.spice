@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------
 * int2.spice  non-delaying fully differential integrator
 * ----------------------------------------------------------------------
-.subckt int2 v1p v1n v2p v2n vcm nbias pbias ncas pcas
-+ ph1 ph1b ph2 ph2b ph2e ph2eb vdd vss
+.subckt int2 v1n v2p v2n vcm nbias pbias ncas pcas
++ ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss
 
 * amplifier
 XOTA ip in v2p v2n vcm cm2 cm2 nbias pbias ncas pcas ph1 ph1b ph2 ph2b vdd vss ota
@@ -10,19 +10,26 @@ XOTA ip in v2p v2n vcm cm2 cm2 nbias pbias ncas pcas ph1 ph1b ph2 ph2b vdd vss o
 * C_s2 per side, C_I2 from v2n to ip and from v2p to in
 XCAP s2pa s2pb s2na s2nb ip v2n in v2p vss caps_int2
 
-* C_s2 plates a, on vcm in ph2 and on the amplifier inputs in ph1
-* The vcm switches open at ph2e, ahead of the v1 switches, so the sample of
-* v1 is taken at a node of fixed voltage.
+* Both halves take v1n against vcm, so v1 is 2 (vcm - v1n) and the output
+* common mode of OTA1, which v1p carries alone, never enters the loop.
+
+* positive half, v1n sampled in ph2 and moved in ph1
+* The vcm switch opens at ph2e, ahead of the v1n switch, so the sample is
+* taken at a node of fixed voltage. The transfer ends at ph1e, as in the
+* negative half, where C_fb of integrator 1 takes v2.
 XSPA1 s2pa vcm ph2e ph2eb vdd vss swtg
 XSPA2 s2pa ip  ph1  ph1b  vdd vss swtg
-XSNA1 s2na vcm ph2e ph2eb vdd vss swtg
-XSNA2 s2na in  ph1  ph1b  vdd vss swtg
+XSPB1 s2pb v1n ph2  ph2b  vdd vss swtg
+XSPB2 s2pb vcm ph1e ph1eb vdd vss swtg
 
-* C_s2 plates b, crossed onto v1 in ph2 and on vcm in ph1
-XSPB1 s2pb v1n ph2 ph2b vdd vss swtg
-XSPB2 s2pb vcm ph1 ph1b vdd vss swtg
-XSNB1 s2nb v1p ph2 ph2b vdd vss swtg
-XSNB2 s2nb vcm ph1 ph1b vdd vss swtg
+* negative half, reset in ph2 and put between v1n and in in ph1
+* Integrator 1 holds v1n in ph1, so this half moves -C_s2 (v1n - vcm). Its
+* amplifier side opens first at ph1e, so the v1n switch injects nothing
+* into C_I2.
+XSNA1 s2na vcm ph2  ph2b  vdd vss swtg
+XSNA2 s2na in  ph1e ph1eb vdd vss swtg
+XSNB1 s2nb vcm ph2  ph2b  vdd vss swtg
+XSNB2 s2nb v1n ph1  ph1b  vdd vss swtg
 
 * wire load estimates
 CWIP  ip   vss 20f

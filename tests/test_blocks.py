@@ -279,9 +279,12 @@ def test_sampled_variance_of_v1():
     expected = 9e-14 * (1e7 - 1e5) + 9e-14 * 1e7 * (1.0 - 1e-2)
     assert blocks.sampled_variance(frequency, density) == pytest.approx(expected, rel=2e-3)
 
-    # flat to the top of the sweep, or a sweep short of the band
+    # flat to the top of the sweep, falling by less than 20 dB, or a sweep
+    # short of the band
     with pytest.raises(blocks.BlockError, match="fallen away"):
         blocks.sampled_variance(frequency, np.full_like(frequency, 300e-9))
+    with pytest.raises(blocks.BlockError, match="fallen away"):
+        blocks.sampled_variance(frequency, 300e-9 * np.minimum(1.0, 3e8 / frequency))
     with pytest.raises(blocks.BlockError):
         blocks.sampled_variance(frequency[:-10], density[:-10])
 
@@ -436,7 +439,8 @@ def write_runs(folder):
         (time, v, time, pulse(time, 11e-9, 253e-9), time, pulse(time, 11e-9, 249e-9))))
     frequency = np.geomspace(1e3, 1e9, 121)
     np.savetxt(folder / "ota_noise.txt", np.column_stack((frequency, np.full_like(frequency, 6e-9))))
-    np.savetxt(folder / "v1_noise.txt", np.column_stack((frequency, 300e-9 * np.minimum(1.0, 1e7 / frequency))))
+    fall = np.minimum(1.0, 1e7 / frequency)
+    np.savetxt(folder / "v1_noise.txt", np.column_stack((frequency, 300e-9 * fall, frequency, 100e-9 * fall)))
 
 
 RESULTS = {
@@ -468,7 +472,8 @@ def test_parameters_from_runs(tmp_path):
     assert values["int2_window_s"] == pytest.approx(242e-9, abs=0.05e-9)
     bandwidth = 1 / (2 * math.pi * values["int1_tau_s"])
     assert values["ota1_noise_v2"] == pytest.approx(36e-18 * (bandwidth - 1e3), rel=1e-3)
-    assert values["v1_noise_v2"] == pytest.approx(9e-14 * 2.0 * (1e7 - 1e5), rel=2e-3)
+    # phi2 and phi1 samples add: (9e-14 + 1e-14) V^2/Hz over the band
+    assert values["v1_noise_v2"] == pytest.approx(1e-13 * 2.0 * (1e7 - 1e5), rel=2e-3)
     assert values["c_xin_chip_f"] == [5.6e-12, 3.2e-12, 3.5e-12, 5.4e-12]
     assert values["c_dac_sigma_rel"] == pytest.approx(0.01 * math.sqrt(1 / (2 * UNIT) + 1 / (10 * UNIT)))
 

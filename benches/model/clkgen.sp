@@ -65,7 +65,8 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b vcms vcm
 +      vdd vss inmux
 XI1    sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b
 +      ph1e ph1eb vdd vss int1
-XI2    v1p v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph2e ph2eb vdd vss int2
+XI2    v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb
++      vdd vss int2
 XCMP   cmpp cmpn strobe bit bitb vdd vss comparator
 XREG   bit ph1 ph1b ph2 ph2b q qbreg vdd vss bitreg
 XLSB   q   bs    vdd vddd vss lshift

@@ -77,12 +77,12 @@ XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 Xcs2   s2pa s2pb s2na s2nb vcm vcm vcm vcm vss caps_int2
 Xspa1  s2pa vcm  ph2e ph2eb vdd vss swtg
 Xspa2  s2pa vcm  ph1  ph1b  vdd vss swtg
-Xsna1  s2na vcm  ph2e ph2eb vdd vss swtg
-Xsna2  s2na vcm  ph1  ph1b  vdd vss swtg
 Xspb1  s2pb v1n  ph2  ph2b  vdd vss swtg
-Xspb2  s2pb vcm  ph1  ph1b  vdd vss swtg
-Xsnb1  s2nb v1p  ph2  ph2b  vdd vss swtg
-Xsnb2  s2nb vcm  ph1  ph1b  vdd vss swtg
+Xspb2  s2pb vcm  ph1e ph1eb vdd vss swtg
+Xsna1  s2na vcm  ph2  ph2b  vdd vss swtg
+Xsna2  s2na vcm  ph1e ph1eb vdd vss swtg
+Xsnb1  s2nb vcm  ph2  ph2b  vdd vss swtg
+Xsnb2  s2nb v1n  ph1  ph1b  vdd vss swtg
 Cwpa   s2pa    vss  10f
 Cwna   s2na    vss  10f
 Cwpb   s2pb    vss  10f
@@ -101,17 +101,19 @@ Sdcs   v1n_pre sum       dcon 0 swdc
 Bcm1   cm1_dc  0 v = v(nbias) + 0.5 * (v(v1p) + v(v1n)) - v(vcm)
 Sdccm  cm1_dc  xint1.cm1 dcon 0 swdc
 
-* the clock generator latches need a hint to find the phi2 state at t = 0
+* The clock generator latches need a hint to find the phi2 state at t = 0.
+* No switch ties v1p in that state, so it gets one too.
 .nodeset v(ph1)=0 v(ph1b)={vdd} v(ph1e)=0 v(ph1eb)={vdd}
 .nodeset v(ph2)={vdd} v(ph2b)=0 v(ph2e)={vdd} v(ph2eb)=0
-.nodeset v(sum)=1.5
+.nodeset v(sum)=1.5 v(v1p)=1.5
 
 .control
 set num_threads=1
-save v1p v1n ph2 ph2e
+save vcm v1n ph2 ph2e
 tran 0.5n 520n
 rusage all
-let v1d = v(v1p) - v(v1n)
+* v1 as integrator 2 takes it
+let v1d = 2 * (v(vcm) - v(v1n))
 wrdata int1_settle.txt v1d v(ph2) v(ph2e)
 .endc
 .end

@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------
 * int2_settle.sp  step response of integrator 2 in one phi1
 * ----------------------------------------------------------------------
-* C_s2 holds v1 from the operating point in phi2 and moves it into C_I2 in
-* the first phi1. v1 of 1.7 Q_FS gives the step of 3.4 Q_FS that takes v2
-* to the peak of the behavioural run, 1.36 V differential.
+* The positive half of C_s2 holds v1n from the operating point in phi2,
+* and both halves move their charge into C_I2 in the first phi1. v1 of
+* 1.7 Q_FS (2 (vcm - v1n) = 0.68 V) gives the step of 3.4 Q_FS that takes
+* v2 to the peak of the behavioural run, 1.36 V differential.
 .include $ROOT/spice/int2.spice
 
 .param v1_diff = 0.68
@@ -23,9 +24,7 @@ Rref   vdd     ibias 10meg
 Vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_s   clk 50
 
-* integrator 1 outputs
-Vv1p   v1p_s   0 {1.5 + v1_diff / 2}
-Rv1p   v1p_s   v1p 50
+* integrator 1 output
 Vv1n   v1n_s   0 {1.5 - v1_diff / 2}
 Rv1n   v1n_s   v1n 50
 
@@ -34,8 +33,8 @@ Rv1n   v1n_s   v1n 50
 * ======================================================================
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
-XINT2  v1p v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph2e ph2eb
-+      vdd vss int2
+XINT2  v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb
++      ph2e ph2eb vdd vss int2
 
 * ======================================================================
 * Load, C_fb of integrator 1 and the comparator

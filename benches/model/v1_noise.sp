@@ -1,11 +1,14 @@
-* noise of v1 as integrator 2 samples it in phi2
+* noise of v1 as integrator 2 samples it
 
 * ----------------------------------------------------------------------
-* v1_noise.sp  closed-loop noise density of v1 in phi2
+* v1_noise.sp  closed-loop noise density of v1n in both phases
 * ----------------------------------------------------------------------
-* The runner integrates the density into the variance of each v1 sample.
-* ngspice has no periodic noise analysis, so this .noise of the circuit
-* held in phi2 is an estimate of the sampled noise.
+* Integrator 2 takes v1 as 2 (vcm - v1n): its positive half samples v1n at
+* the end of phi2 and its negative half at the end of phi1, 250 ns apart,
+* so the two samples are independent and their variances add. The runner
+* integrates each density into the variance of its sample. ngspice has no
+* periodic noise analysis, so these .noise runs of the circuit held in
+* each phase are an estimate of the sampled noise.
 * KLU gives wrong .noise results, so this deck asks for Sparse.
 .options sparse
 .include $ROOT/spice/inmux.spice
@@ -37,19 +40,20 @@ Crefp  vrefp   vss  10n
 Crefn  vrefn   vss  10n
 
 * ======================================================================
-* Phases held in phi2
+* Held phases
 * ======================================================================
 * The comparator is held in reset, not latched as in phi2, because latched
 * at v2 = 0 its operating point is the metastable one. The noise of v1 is
 * the same in either state to 0.01 %.
-Vph1   ph1     0 0
-Vph1b  ph1b    0 {vdd}
-Vph1e  ph1e    0 0
-Vph1eb ph1eb   0 {vdd}
-Vph2   ph2     0 {vdd}
-Vph2b  ph2b    0 0
-Vph2e  ph2e    0 {vdd}
-Vph2eb ph2eb   0 0
+.param ph1_on = 0
+Vph1   ph1     0 {vdd * ph1_on}
+Vph1b  ph1b    0 {vdd * (1 - ph1_on)}
+Vph1e  ph1e    0 {vdd * ph1_on}
+Vph1eb ph1eb   0 {vdd * (1 - ph1_on)}
+Vph2   ph2     0 {vdd * (1 - ph1_on)}
+Vph2b  ph2b    0 {vdd * ph1_on}
+Vph2e  ph2e    0 {vdd * (1 - ph1_on)}
+Vph2eb ph2eb   0 {vdd * ph1_on}
 Vstrb  strobe  0 0
 Vqb    qb      0 0
 
@@ -80,8 +84,8 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 +      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
-XINT2  v1p v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph2e ph2eb
-+      vdd vss int2
+XINT2  v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb
++      ph2e ph2eb vdd vss int2
 
 * comparator on integrator 2, with the wire load of the top level
 Xcmp   v2p v2n strobe bit bitb vdd vss comparator
@@ -109,10 +113,13 @@ Lcm2   cm2_dc  xint2.cm2 1g
 .control
 set num_threads=1
 
-* v1 as integrator 2 samples it
-noise v(v1p, v1n) vexcp dec 20 1k 1g
+* v1n against vcm, phi2 then phi1
+noise v(vcm, v1n) vexcp dec 20 1k 1g
 rusage all
-setplot noise1
-wrdata v1_noise.txt onoise_spectrum
+alterparam ph1_on = 1
+reset
+noise v(vcm, v1n) vexcp dec 20 1k 1g
+rusage all
+wrdata v1_noise.txt noise1.onoise_spectrum noise3.onoise_spectrum
 .endc
 .end
