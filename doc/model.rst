@@ -14,7 +14,8 @@ charge of C_s2 and C_fb samples v2, in the gap the comparator strobes v2,
 and in phi2 integrator 1 takes the branch charge, the DAC charge of the
 registered bit of the previous cycle and -2 v2 through C_fb. In units of
 the DAC charge Q_FS = C_dac x 1.0 V the states are v1 = C_I1 v1_diff /
-(2 Q_FS) and v2 = C_fb v2_diff / (2 Q_FS), and with every effect switched
+(2 Q_FS) and v2 = C_fb v2_diff / (2 Q_FS), where v1_diff = 2 (vcm - v1n)
+is the voltage that integrator 2 takes, and with every effect switched
 off the model gives the bits of the ideal loop exactly.
 
 The branch charge of cycle k is computed in the time domain. The
@@ -63,9 +64,14 @@ run that gives its parameters.
      - the bench's 50 ohm and 10 nF on vcm
    * - kT/C and OTA noise (estimates)
      - q^2 = 2 kT C_node + v_n^2 C_node^2 into integrator 1, with C_node =
-       C_xin + C_dac + C_fb; 2 x 2 kT C_s2 into integrator 2
+       C_xin + C_dac + C_fb; 2 x 2 kT C_s2 into integrator 2, and the
+       noise of v1 that integrator 2 takes with each sample, sigma_v2 =
+       transfer2 sigma_v1diff C_I1 / (2 Q_FS)
      - ``ota_noise.sp``: open-loop .noise of OTA1 in phi2, integrated to
-       1/(2 pi tau)
+       1/(2 pi tau); ``v1_noise.sp``: closed-loop .noise of vcm - v1n with
+       integrator 1 and 2, the input stage and a noisy bias cell held in
+       phi2 and then in phi1, each integrated from 100 kHz to 1 GHz, the
+       two variances added
    * - capacitor mismatch
      - C_fb/C_I1 raised by 3 sigma, the branch charge against C_dac
        raised by 3 sigma, sigma = 1 % / sqrt(area) per unit group

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import output
+from meas import output, wrdata
 
 BAND           = 1e-3        # of the final value
 FIT_WINDOW     = 1.2e-6      # s, at the end of a stretched phi2
@@ -24,26 +24,9 @@ MIN_SWING      = 1.0         # V, of ph2 and ph2e
 # ======================================================================
 
 def load_waveform(path):
-    """time, output, ph2 and ph2e of a wrdata file of (time, value) column pairs."""
-    text = Path(path).read_text()
-    if not text.strip():
-        raise ValueError(f"{path}: empty")
-    try:
-        table = np.loadtxt(text.splitlines(), ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if table.shape[1] != 6:
-        raise ValueError(f"{path}: {table.shape[1]} columns, expected three (time, value) pairs")
-    if len(table) < 10:
-        raise ValueError(f"{path}: {len(table)} rows")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not finite")
-    time = table[:, 0]
-    if np.any(table[:, 2] != time) or np.any(table[:, 4] != time):
-        raise ValueError(f"{path}: the time columns differ")
-    if np.any(np.diff(time) <= 0.0):
-        raise ValueError(f"{path}: time does not increase")
-    return time, table[:, 1], table[:, 3], table[:, 5]
+    """time, output, ph2 and ph2e of the bench's wrdata file."""
+    time, (wave, ph2, ph2e) = wrdata.load(path, 3)
+    return time, wave, ph2, ph2e
 
 
 def crossings(time, wave, edge):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import cpu
+from meas import cpu, wrdata
 from model.equations import settling_error
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -179,25 +179,9 @@ def simulate(deck, log):
 def load_waveform(path, signals):
     """time and the signals of a wrdata file of (time, value) column pairs."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BlockError(f"{path}: {error}") from None
-    if not text.strip():
-        raise BlockError(f"{path}: empty")
-    try:
-        table = np.loadtxt(text.splitlines(), ndmin=2)
+        return wrdata.load(path, signals)
     except ValueError as error:
-        raise BlockError(f"{path}: {error}") from None
-    if table.shape[1] != 2 * signals:
-        raise BlockError(f"{path}: {table.shape[1]} columns, expected {2 * signals}")
-    if len(table) < 10:
-        raise BlockError(f"{path}: {len(table)} rows")
-    if not np.all(np.isfinite(table)):
-        raise BlockError(f"{path}: a value is not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0.0):
-        raise BlockError(f"{path}: time does not increase")
-    return time, [table[:, 2 * k + 1] for k in range(signals)]
+        raise BlockError(str(error)) from None
 
 
 def crossing(time, wave, level, edge, after=0.0):

@@ -101,11 +101,12 @@ Sdcs   v1n_pre sum       dcon 0 swdc
 Bcm1   cm1_dc  0 v = v(nbias) + 0.5 * (v(v1p) + v(v1n)) - v(vcm)
 Sdccm  cm1_dc  xint1.cm1 dcon 0 swdc
 
-* The clock generator latches need a hint to find the phi2 state at t = 0.
-* No switch ties v1p in that state, so it gets one too.
+* The clock generator latches need a hint to find the phi2 state at t = 0,
+* and v1n one at its preset level, without which the operating point fell
+* back to a transient one at ss_cold.
 .nodeset v(ph1)=0 v(ph1b)={vdd} v(ph1e)=0 v(ph1eb)={vdd}
 .nodeset v(ph2)={vdd} v(ph2b)=0 v(ph2e)={vdd} v(ph2eb)=0
-.nodeset v(sum)=1.5 v(v1p)=1.5
+.nodeset v(sum)=1.5 v(v1n)={1.5 + v1_start}
 
 .control
 set num_threads=1

@@ -32,8 +32,7 @@ The figure shows the signal path of one conversion.
 
 ## 2. Results
 
-The first table gives the rows of the specification at each corner. In the
-sign-off configuration the capacitor arrays of both integrators and the
+In the sign-off configuration the capacitor arrays of both integrators and the
 test capacitor are drawn and simulated extracted (Magic, capacitance
 only), and every other cell, the OTA among them, is simulated on its
 schematic with the wiring estimates of the levels above (section 5 says
@@ -49,6 +48,34 @@ single run of the same sequence, `make long` at tt on the schematic of
 commit 5532df5. The power figure covers vdd and vddd while the modulator
 runs, and the vddd part holds the level shifters only, because the
 decimator runs as RTL in Icarus.
+
+The benches drive the chip at the levels of the next table, and every
+figure of this section holds at them.
+
+| quantity | level |
+|---|---|
+| vcm, vcms | 1.5 V |
+| vrefp, vrefn | 2.5 V, 0.5 V, so that Q_FS = C_dac x 1.0 V |
+| excp | 1.5 V + 1.0 V sin(2 pi 500 kHz t + theta), theta = 25 degrees |
+| excn | the complement of excp about 1.5 V |
+| sources of clk, excitation and references | 50 ohm, 2 ns edges |
+| ibias | 10 uA, with 10 Mohm in parallel |
+| sensor | C_N 2.0 pF, dC 0 to 0.5 pF, G_X 0.5 uS, G_N 0.2 uS, R 636.6 kohm, 0.2 pF on each pin |
+
+The excitation phase theta is that of excp, with t = 0 at a rise of clk;
+G_X goes to q alone at 24.04 degrees on transistors at tt (note
+"Excitation phase at which G goes to q alone"). The decimator weights with
+c_I = +1 (its count 0) the bit that it takes at the first rise of bsclk
+after rst_n rises. The benches raise rst_n 400 ns after clk rise 4m (the
+rise at t = 0 counts as 0), so that bit is taken about 260 ns after clk
+rise 4m + 1, and exsync is high after each bsclk rise that took a
+c_I = +1 bit. A word started one cycle off swaps I and Q with a sign. At
+other levels the figures move: with references of 1.5 V +/- 0.5 V and a
+0.5 V excitation, for example, dC full scale keeps its fraction of the
+DAC charge, but the noise, which does not scale with the levels, is twice
+as large against full scale.
+
+The next table gives the rows of the specification at each corner.
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|---|
@@ -66,6 +93,13 @@ decimator runs as RTL in Icarus.
 | sndr, model.sndr_db | at least 70 dB | 75.9 | 77.5 | 78.9 | 75.8 | model, arrays extracted |
 | ratiometric, model.ratio_err_pct_fs | at most 0.5 % FS | 0.111 | 0.258 | 0.228 | 0.368 | model, arrays extracted |
 | model_agreement, agreement.agree_pct_fs | at most 2 % FS | 0.16 | 1.05 | 0.53 | 0.03 | model against arrays extracted |
+
+The i_tracking figures, like the mismatch, test-mode and agreement
+figures, come from the tracking sensor, whose C_N and dC are the kit's
+MIM and follow the chip's C_off over the MIM corner. The raw I of a
+separate sensor moves with the chip's MIM corner instead, so the
+fixed_sensor figures below are read against the design equation at the
+corner's MIM scale, and only (u1 - u2)/u3 cancels that move.
 
 The mismatch samples print 0.157, 0.059, 0.076, 0.188, 0.323, 0.117,
 0.117 and 0.287 % of full scale in samples 1 to 8. The stretch row
@@ -113,7 +147,9 @@ is listed as model_phase in `signoff/pending`.
 
 The next table gives the rows of the project's own configuration, which
 hold the input-range and sense-node budgets of the design, from the same
-CI run (arrays extracted). The c_xin_spread row holds at tt, and the
+CI run (arrays extracted). The fixed_sensor row reads a separate sensor of
+plain capacitors, whose raw I follows the chip's MIM corner, against the
+design equation at that corner's MIM scale. The c_xin_spread row holds at tt, and the
 other corners' figures are those that the same inmux runs print.
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot |
@@ -142,9 +178,9 @@ The ratio errors are in percent. The plots `doc/ota_layout.png` and
 `doc/caps_layout.png` show the drawn cells.
 
 The tracking figure is the raw N = 8 word of the decimator, which moves
-in steps of 1.12 % of full scale: at dc = 0.25 and 0.75 the design value
-lies 0.4 of a step from a word, which reads 0.45 %, and at dc = 0.5 the
-word is exact. The mismatch row reads the state-corrected 64-cycle word,
+in steps of 2.2 % of full scale (one bit moves I by 2, and i = I/128 by
+0.0156): at dc = 0.25 and 0.75 the design value lies 0.2 of a step from
+a word, which reads 0.45 %, and at dc = 0.5 the word is exact. The mismatch row reads the state-corrected 64-cycle word,
 which carries no quantisation, so its samples differ. The row is set
 by the word's quantisation and not by the loop, as a 20 us copy of the deck at ff_hot
 showed on the schematic (summing node within 0.9 mV of vcm before the fall
