@@ -87,7 +87,7 @@ run that gives its parameters.
 Each deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the
 drawn arrays are simulated extracted and the other cells on their
 schematics, at the corner of the run. The block runs of one corner take
-about 46,000 Newton iterations. The noise terms are estimates from .noise
+46,564 to 49,371 Newton iterations. The noise terms are estimates from .noise
 and kT/C, because ngspice has no periodic noise analysis and its devices
 are silent in transient.
 
@@ -139,7 +139,7 @@ state-corrected i of both.
 -------------
 
 The table gives the parameters that the model bench fitted at each corner
-in the CI run (``.ci/run``) on a clean clone of 259e7aa, with the arrays
+in the CI run (``.ci/run``) on a clean clone of 3b77f29, with the arrays
 extracted and the other cells on their schematics. The agreement bench
 ran the same decks and fitted the same values.
 
@@ -168,40 +168,45 @@ ran the same decks and fitted the same values.
      - 78.42
      - 77.67
    * - integrator 1 tau (ns), slew (V/us)
-     - 20.9, 67.9
-     - 28.2, 52.7
-     - 20.6, 62.5
-     - 23.9, 72.1
+     - 15.7, 71.5
+     - 13.7, 56.4
+     - 12.3, 65.2
+     - 19.5, 75.4
    * - integrator 2 tau (ns), slew (V/us)
-     - 12.1, 87.1
-     - 13.8, 74.3
-     - 12.1, 83.3
-     - 11.4, 93.2
+     - 12.3, 90.3
+     - 13.8, 74.0
+     - 12.6, 84.3
+     - 11.4, 92.9
    * - Z_sum at 500 kHz (ohm)
-     - 1412 - j26
-     - 1859 - j35
-     - 1307 - j25
-     - 1680 - j29
+     - 1179 - j27
+     - 1567 - j33
+     - 1100 - j24
+     - 1396 - j31
    * - C_xin of the chip, positions 0 to 3 (pF)
      - 5.65, 3.19, 3.51, 5.45
      - 6.11, 3.41, 3.76, 5.90
      - 6.11, 3.41, 3.76, 5.90
      - 5.18, 2.98, 3.28, 5.02
    * - ph1 and ph2 falls after the clk rise (ns)
-     - 253.38, 503.42
-     - 254.43, 504.60
-     - 253.46, 503.44
-     - 253.51, 503.61
+     - 253.44, 503.39
+     - 254.53, 504.55
+     - 253.52, 503.42
+     - 253.57, 503.58
    * - comparator offset (uV)
      - 0
      - 0
      - 0
      - 0
    * - OTA1 noise to 1/(2 pi tau), estimate (uV rms)
-     - 18.5
-     - 21.3
-     - 15.7
-     - 21.8
+     - 21.5
+     - 31.9
+     - 20.5
+     - 24.4
+   * - v1 noise as integrator 2 takes it, estimate (mV rms)
+     - 0.266
+     - 0.295
+     - 0.221
+     - 0.329
 
 The comparator cell is symmetric, so its offset at each corner is zero;
 its thresholds move with the bit the latch holds (about +/- 170 uV at tt),
@@ -214,7 +219,12 @@ extracted caps_int1. z_vcm is 14.4 - j22.7 ohm, the bench's 50 ohm with
 --------------------------
 
 The agreement row and the fixed-sensor comparison are given in the README,
-section 2. Both hold within 1.05 % of full scale at every corner.
+section 2. Both hold within 1.70 % of full scale at every corner. The
+model gives both halves of integrator 2 one v1, while on transistors the
+positive half takes v1n at the fall of ph2e, before it has caught up
+with the branch charge, and the negative half takes it settled in phi1;
+that difference is not a model term yet, and the transistor words read
+lower (note "Output common mode of OTA1 in v1").
 
 The conductance is the part that the model does not yet follow. Tracking
 runs on transistors at tt (dc = 1, state-corrected 64-cycle words) were
