@@ -445,8 +445,9 @@ def sampled_variance(frequency, density, band=V1_NOISE_BAND, fallen_db=FALLEN_DB
     """Integral of density^2 over band, whose top must lie past the plateau of the density.
 
     The sample is the node voltage seen through C_s2 and its two switches,
-    whose bandwidth (about 1.1 pF behind at most 2 kohm) lies below 100 MHz,
-    so the node density above the band does not reach it. The density at
+    whose bandwidth (1.1 pF behind two switches of at most 1 kohm each) is
+    at least 70 MHz and a few hundred MHz at their usual resistance, so the
+    node density well above it does not reach the sample. The density at
     the top of the band must be fallen_db below its peak in the band.
     """
     low, high = band

@@ -74,19 +74,7 @@ XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 +      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
 
-Xcs2   s2pa s2pb s2na s2nb vcm vcm vcm vcm vss caps_int2
-Xspa1  s2pa vcm  ph2e ph2eb vdd vss swtg
-Xspa2  s2pa vcm  ph1  ph1b  vdd vss swtg
-Xspb1  s2pb v1n  ph2  ph2b  vdd vss swtg
-Xspb2  s2pb vcm  ph1e ph1eb vdd vss swtg
-Xsna1  s2na vcm  ph2  ph2b  vdd vss swtg
-Xsna2  s2na vcm  ph1e ph1eb vdd vss swtg
-Xsnb1  s2nb vcm  ph2  ph2b  vdd vss swtg
-Xsnb2  s2nb v1n  ph1  ph1b  vdd vss swtg
-Cwpa   s2pa    vss  10f
-Cwna   s2na    vss  10f
-Cwpb   s2pb    vss  10f
-Cwnb   s2nb    vss  10f
+.include $ROOT/benches/cs2_load.spice
 
 * ======================================================================
 * Operating point

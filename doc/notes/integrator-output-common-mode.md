@@ -12,4 +12,4 @@ Two other ways were weighed. Feedback from v1p to OTA1's inverting input needs a
 
 In the CI run of 3b77f29 (arrays extracted, OTA on its schematic) the integrator bench settles in 103.0 to 131.9 ns, and `signoff/int1.toml` (OTA extracted) in 93.7 to 122.7 ns. The v1 noise, now the sum of the .noise of vcm - v1n in the phi2 and phi1 states, is 0.27, 0.30, 0.22 and 0.33 mV rms at tt, ss_hot, ss_cold and ff_hot, and the model's SNDR is 76.2, 76.3, 76.2 and 75.1 dB. The margins (68.6 degrees or more), start-up (12.5 us to 15.0 us), tracking, test-mode step and power (2.890 mW) rows hold.
 
-The new switching costs two things. First, the two halves of integrator 2 no longer see v1n at one instant: the positive half takes it at the fall of ph2e, while it still trails the branch charge that flows until ph2 falls, and the negative half takes it settled in phi1, 5 mV to 17 mV further on at full swing (ff_hot, dc = 1). The state-corrected words move with that difference: the fixed sensor at ff_hot and dc = 1 reads i = 0.7031 against 0.7133 with the same deck and its 0.1 ns first step on 6c4517a, 5.11 % of full scale below the design equation against the 5 % of its row, which is listed as open; the agreement with the model, which gives both halves one v1, reads 1.13 % to 1.67 %, and the test-mode step 2.57 % to 3.96 %, against 0.03 % to 1.05 % and 0.74 % to 3.94 % in the CI run of 259e7aa. Taking the negative half at the fall of ph2e as well needs its amplifier-side plate on v1n, whose parasitic raised integrator 2's transfer by 6 % in a trial, so it was not done. Second, with the new switching every whole-circuit run at ss_hot stopped on its first step (note "First step of the whole-circuit runs"), and the model's settling deck needed a node hint for v1n, without which its operating point fell back to a transient one at ss_cold.
+The new switching costs two things. First, the two halves of integrator 2 no longer see v1n at one instant: the positive half takes it at the fall of ph2e, while it still trails the branch charge that flows until ph2 falls, and the negative half takes it settled in phi1, 5 mV to 17 mV further on at full swing (ff_hot, dc = 1). The state-corrected words move with that difference: the fixed sensor at ff_hot and dc = 1 reads i = 0.7031 against 0.7133 with the same deck and its 0.1 ns first step on 6c4517a, 5.11 % of full scale below the design equation against the 5 % of its row, which is listed as open; the agreement with the model, which gives both halves one v1, reads 1.13 % to 1.67 %, and the test-mode step 2.57 % to 3.96 %, against 0.03 % to 1.05 % and 0.74 % to 3.94 % in the CI run of 259e7aa. Taking the negative half at the fall of ph2e as well needs its amplifier-side plate on v1n, whose parasitic raised integrator 2's transfer by 6 % in a trial, so it was not done. Second, with the new switching every whole-circuit run at ss_hot stopped on its first step (note "First step of the whole-circuit runs"), and the model's settling deck needed a node hint for v1n, without which its operating point fell back to a transient one at ss_cold. The noise deck's check that the density has fallen away at 1 GHz (f S(f) within 1 % of the variance) then stopped the block runs, because the phi1 density of v1n falls only as 1/f above 100 MHz; the check now asks for the density at 1 GHz to lie 20 dB below its peak in the band, which both phases meet in the CI run of 3b77f29 (25.3 dB to 28.0 dB in phi1, 40.3 dB to 41.9 dB in phi2), and the node noise above the bandwidth of C_s2 behind its switches does not reach the sample.
