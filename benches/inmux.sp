@@ -40,7 +40,7 @@ Ixin   0  xin  0
 * device under test
 * ======================================================================
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
-XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 .control
@@ -92,7 +92,7 @@ foreach run 0 1 2 3 4 5
   if $run lt 4
     * phase state of the operating point
     op
-    let state[0] = v(ph2) gt 0.9 * v(vdd) & v(ph1) lt 0.1 * v(vdd)
+    let state[0] = v(ph2e) gt 0.9 * v(vdd) & v(ph1e) lt 0.1 * v(vdd)
 
     * R_on from xin to sum, phi2 state
     if $pos = 0

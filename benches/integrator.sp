@@ -13,6 +13,7 @@
 .include build/netlist/cap_test.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
+.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 * ======================================================================
@@ -21,7 +22,8 @@
 * Cycle 0 moves v1 down by 2.3 Q_FS. After it the steps alternate between
 * +4.6 and -4.6 Q_FS (DAC 1, C_fb 3.25, branch 0.35), so v1 swings between
 * -2.3 and +2.3 Q_FS. Sources change in phi1, where cycle k starts at the
-* clock rise, and phi2 begins about 260 ns later. Cycles 0 to 3 last 500 ns.
+* clock rise, and phi2 begins 267 ns to 273 ns later. Cycles 0 to 3 last
+* 500 ns.
 * In the measured cycles 4 (down) and 5 (up) the clock stays low for
 * 2.5 us, so that the output has ended its tail well before phi2 ends.
 .param exc_step  = 0.764
@@ -78,18 +80,18 @@ Rv2n   v2n_s   v2n 50
 * the branch charge arrives at once and the output has a final value to
 * settle to. Its first edge is in cycle 1.
 Vexcp  excp_s  0 pwl(0 {exc_low}
-+      762n  {exc_low}  764n  {exc_high}
-+      1262n {exc_high} 1264n {exc_low}
-+      1762n {exc_low}  1764n {exc_high}
-+      {cycle4 + 262n} {exc_high} {cycle4 + 264n} {exc_low}
-+      {cycle5 + 262n} {exc_low}  {cycle5 + 264n} {exc_high})
++      776n  {exc_low}  778n  {exc_high}
++      1276n {exc_high} 1278n {exc_low}
++      1776n {exc_low}  1778n {exc_high}
++      {cycle4 + 276n} {exc_high} {cycle4 + 278n} {exc_low}
++      {cycle5 + 276n} {exc_low}  {cycle5 + 278n} {exc_high})
 Rexcp  excp_s  excp 50
 Vexcn  excn_s  0 pwl(0 {exc_high}
-+      762n  {exc_high} 764n  {exc_low}
-+      1262n {exc_low}  1264n {exc_high}
-+      1762n {exc_high} 1764n {exc_low}
-+      {cycle4 + 262n} {exc_low}  {cycle4 + 264n} {exc_high}
-+      {cycle5 + 262n} {exc_high} {cycle5 + 264n} {exc_low})
++      776n  {exc_high} 778n  {exc_low}
++      1276n {exc_low}  1278n {exc_high}
++      1776n {exc_high} 1778n {exc_low}
++      {cycle4 + 276n} {exc_low}  {cycle4 + 278n} {exc_high}
++      {cycle5 + 276n} {exc_high} {cycle5 + 278n} {exc_low})
 Rexcn  excn_s  excn 50
 
 * ======================================================================
@@ -109,7 +111,7 @@ Cpref  ref     vss  0.2p
 Rres   res     excp 636.6k
 Cpres  res     vss  0.2p
 
-XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 * ======================================================================
@@ -118,7 +120,7 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
-+      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
++      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int1
 
 * ======================================================================
 * Load, integrator 2 as in the modulator

@@ -39,14 +39,14 @@ Cpref  ref     vss  0.2p
 Rres   res     excp 636.6k
 Cpres  res     vss  0.2p
 
-XIN    sns ref res excp excn xin sumi sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sumi sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 Vxin   sumi    sum 0
 
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n vcm vcm qb vrefp vrefn vcm nbias pbias ncas pcas
-+      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
++      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int1
 
 * DAC bit toggling every cycle, so its charge averages out with v2 at zero
 Vqb    qb_s    0 pulse({vdd} 0 550n 2n 2n 498n 1u)
@@ -61,7 +61,7 @@ Crefh  refh    excp 2p
 Cprefh refh    vss  0.2p
 Rresh  resh    excp 636.6k
 Cpresh resh    vss  0.2p
-XINH   snsh refh resh excp excn xinh sumh sel0 sel1 test ph1 ph1b ph2 ph2b
+XINH   snsh refh resh excp excn xinh sumh sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 Vsumh  sumh_s  0 1.5 ac 1
 Rsumh  sumh_s  sumh 10
@@ -72,6 +72,7 @@ Rsumh  sumh_s  sumh 10
 Vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_s   clk 50
 
+.include $ROOT/spice/lateph.spice
 .include $ROOT/benches/cs2_load.spice
 
 .include $ROOT/benches/int1_stage.spice

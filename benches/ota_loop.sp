@@ -75,7 +75,7 @@ Cpref  ref     vss  0.2p
 Rres   res     excp 636.6k
 Cpres  res     vss  0.2p
 
-XIN    sns ref res excp excn xin sum1 sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sum1 sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 * ======================================================================
@@ -90,11 +90,11 @@ Ic1    0       cmi1 0 ac 0
 
 Xcap1  sum1 o1n fba fbb daca dacb vss caps_int1
 Xsfa1  fba  vcm  ph1e ph1eb vdd vss swtg
-Xsfa2  fba  sum1 ph2  ph2b  vdd vss swtg
+Xsfa2  fba  sum1 ph2e ph2eb vdd vss swtg
 Xsfb1  fbb  o2p  ph1  ph1b  vdd vss swtg
 Xsfb2  fbb  o2n  ph2  ph2b  vdd vss swtg
 Xsda1  daca vcm  ph1e ph1eb vdd vss swtg
-Xsda2  daca sum1 ph2  ph2b  vdd vss swtg
+Xsda2  daca sum1 ph2e ph2eb vdd vss swtg
 Xdac   qb ph1 ph1b ph2 ph2b vrefp vrefn vcm dacb vdd vss dac
 
 Cw1s   sum1    vss  40f

@@ -56,15 +56,16 @@ Vclk   clk_src   0  pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_src   clk   50
 
 * Step marks on every clock edge, 0.5 ns apart on the 2 ns clock ramp and
-* 2 ns apart from 4 ns to 18 ns after it, where the delay ramps of the clock
-* generator cross their gate thresholds. Each corner of these unconnected
-* pulses is a breakpoint, so the step cannot grow across the start of a
-* logic transition into a Newton failure, which stopped the decks at ss_cold.
+* 2 ns apart from 10 ns to 24 ns after it, where the delay ramps of the
+* clock generator and of integrator 2's late sample phases cross their gate
+* thresholds. Each corner of these unconnected pulses is a breakpoint, so
+* the step cannot grow across the start of a logic transition into a Newton
+* failure, which stopped the decks at ss_cold.
 Vmark0 mark0 0 pulse(0 1m 0.5n 0.5n 0.5n 0.5n 250n)
 Rmark0 mark0 0 1meg
-Vmark1 mark1 0 pulse(0 1m 4n 2n 2n 2n 250n)
+Vmark1 mark1 0 pulse(0 1m 10n 2n 2n 2n 250n)
 Rmark1 mark1 0 1meg
-Vmark2 mark2 0 pulse(0 1m 12n 2n 2n 2n 250n)
+Vmark2 mark2 0 pulse(0 1m 18n 2n 2n 2n 250n)
 Rmark2 mark2 0 1meg
 
 * Step marks 2 ns apart over the first 3 us, while the OTAs leave the state

@@ -400,6 +400,13 @@ working. The non-overlap stays between 6.49 ns and 9.22 ns, the falls of
 ph1 and ph2 stay within 0.2 ns of 250 ns, the comparator decides within
 1.7 ns at 1 mV and the bit register holds every bit.
 
+The table above shows the former clock generator. Its two RC caps have
+since grown from 8 um to 13 um squares, which doubles the non-overlap, so
+that integrator 2's positive half can take v1n in the gap (note "Output
+common mode of OTA1 in v1"). ``meas.crossings`` now bounds the gaps at
+12 ns to 22 ns in place of the plan's 5 ns to 10 ns, and ``make
+crossings`` has not been run on the new design.
+
 The settled levels of the integrator testbench follow the capacitor
 corner (v1_high_v is 0.75 V at ss_cold and ff_wcs, and 0.99 V and 1.02 V at
 ff_hot_low and ss_bcs). The testbench sensor is a plain 2.5 pF capacitor,

@@ -499,9 +499,8 @@ first netlists, with the fix that was made.
        PSP internal gate nodes a capacitance; 48 of 48 short runs start
      - 3 us copies of the whole-circuit decks at the four corners; every
        corner in CI
-   * - v1p, held by OTA1's CMFB alone, carried its output common mode and
-       the bias lines' noise and kicks into v1 (model SNDR 67.6 dB, drawn
-       settling 238.7 ns at ff_hot)
+   * - v1p carried OTA1's output common mode into v1 (model SNDR 67.6 dB)
      - serious
-     - integrator 2 takes v1 as 2 (vcm - v1n)
-     - model bench, integrator bench in ``signoff/int1.toml``
+     - v1 = 2 (vcm - v1n), the positive half sampled in a 15 ns non-overlap
+       gap after integrator 1's summing switches open
+     - model, ``signoff/int1.toml``, fixed_sensor

@@ -21,7 +21,7 @@ off the model gives the bits of the ideal loop exactly.
 The branch charge of cycle k is computed in the time domain. The
 excitation is excp = 1.5 V + sin(w t + theta) with theta the benches'
 phase (read from ``benches/sensor.spice``), the clock rises at k x 500 ns,
-and the charge is collected from the fall of ph1 to the fall of ph2 of
+and the charge is collected from the fall of ph1e to the fall of ph2e of
 that cycle, at the instants that the clock generator's block run gives:
 
     Q = (C - C_off)(v(t2) - v(t1)) + G (integral of v from t1 to t2)

@@ -14,7 +14,7 @@ BAND           = 1e-3        # of the final value
 FIT_WINDOW     = 1.2e-6      # s, at the end of a stretched phi2
 FIT_STEP       = 1e-9        # s
 MIN_FIT_POINTS = 100
-READ_AHEAD     = 1e-9        # s, before the fall of ph2e
+READ_AHEAD     = 3e-9        # s, before the fall of ph2e, ahead of the rise of ph2eb
 LONG_PHASE     = 1.5e-6      # s, shortest stretched phi2
 MIN_SWING      = 1.0         # V, of ph2 and ph2e
 

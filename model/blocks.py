@@ -33,6 +33,7 @@ LOBE_FLOOR    = 10.0                # lobes below a decade above band[1] are not
 MIN_TAIL      = 5e-9
 END_STRETCH   = 2e-9                # for the slope at the sample instant
 GRID          = 0.1e-9
+READ_AHEAD    = 3e-9                # s, before the fall of an early phase
 PERIOD        = 500e-9
 CLKGEN_CYCLE  = 1                   # the first cycle of the clkgen run carries its start
 
@@ -577,7 +578,11 @@ def block_runs(folder, header, netlist):
 
 
 def phase_falls(time, ph1, ph2, half, cycle=0):
-    """Falls of ph1 and ph2 after the clk rise of a cycle, in a run whose clk rises at t = 0."""
+    """Falls of the xin reset and transfer phases (ph1e and ph2e) after the clk rise of a cycle.
+
+    The run's clk rises at t = 0. The input stage's window runs from the
+    one fall to the other.
+    """
     rise = cycle * PERIOD
     t_phi1 = crossing(time, ph1, half, "fall", after=rise + 0.2e-6) - rise
     t_phi2 = crossing(time, ph2, half, "fall", after=rise + 0.45e-6) - rise
@@ -590,13 +595,14 @@ def phase_falls(time, ph1, ph2, half, cycle=0):
 def transfer(time, wave, phase, early, half, after=0.0):
     """Settling of an integrator in one transfer phase, with the window it has.
 
-    The final value is read 1 ns before the early copy of the phase falls,
-    where the next stage takes its sample. An unsettled response is matched
+    The final value is read READ_AHEAD before the early copy of the phase
+    falls, ahead of its complement's rise, which already begins to open the
+    switches that the early phase drives. An unsettled response is matched
     over the model's window, rise to fall of the phase.
     """
     rise = crossing(time, phase, half, "rise", after=after)
     fall = crossing(time, phase, half, "fall", after=rise)
-    sample = crossing(time, early, half, "fall", after=rise) - 1e-9
+    sample = crossing(time, early, half, "fall", after=rise) - READ_AHEAD
     result = settling(time, wave, rise, sample, window=fall - rise)
     result["window_s"] = fall - rise
     return result
@@ -625,8 +631,8 @@ def parameters(folder, env, results):
     caps, gain, zsum, cxin = (results[name] for name in ("caps", "ota_gain", "z_sum", "c_xin"))
 
     with deck("clkgen"):
-        time, (ph1, ph2) = load_waveform(folder / DECK_FILES["clkgen"], 2)
-        t_phi1_fall, t_phi2_fall = phase_falls(time, ph1, ph2, half, cycle=CLKGEN_CYCLE)
+        time, (ph1e, ph2e) = load_waveform(folder / DECK_FILES["clkgen"], 2)
+        t_phi1_fall, t_phi2_fall = phase_falls(time, ph1e, ph2e, half, cycle=CLKGEN_CYCLE)
 
     # integrator 1 in phi2 of the first cycle, integrator 2 in phi1
     with deck("int1_settle"):

@@ -9,12 +9,12 @@ XCLK clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS ibias nbias pbias ncas pcas vdd vss bias
 
 * input stage
-XIN sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b vcms vcm
+XIN sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb vcms vcm
 + vdd vss inmux
 
 * resonator
 XI1 sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b
-+ ph1e ph1eb vdd vss int1
++ ph1e ph1eb ph2e ph2eb vdd vss int1
 XI2 v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb
 + vdd vss int2
 

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * inmux.spice  branch select and sense-node sampling
 * ----------------------------------------------------------------------
-.subckt inmux sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
+.subckt inmux sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb
 + vcms vcm vdd vss
 
 * ======================================================================
@@ -108,23 +108,27 @@ XMPC2  xtst  testi vcms  vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 * xin sampling
 * ======================================================================
 
-* reset to vcm in ph1: twice a swtg in one gate, with its half-size dummies
-XMNR   xin   ph1   vcm   vss sg13_hv_nmos w=12u  l=0.6u ng=4
-XMPR   xin   ph1b  vcm   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
-XMDNRA xin   ph1b  xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2  ; dummies take the channel charge
-XMDPRA xin   ph1   xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
-XMDNRB vcm   ph1b  vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
-XMDPRB vcm   ph1   vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+* reset to vcm in ph1e: twice a swtg in one gate, with its half-size
+* dummies. Reset and transfer both end on an early phase, so the window
+* from the one fall to the other stays a quarter of the excitation period.
+XMNR   xin   ph1e  vcm   vss sg13_hv_nmos w=12u  l=0.6u ng=4
+XMPR   xin   ph1eb vcm   vdd sg13_hv_pmos w=32u  l=0.5u ng=8
+XMDNRA xin   ph1eb xin   vss sg13_hv_nmos w=6u   l=0.6u ng=2  ; dummies take the channel charge
+XMDPRA xin   ph1e  xin   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
+XMDNRB vcm   ph1eb vcm   vss sg13_hv_nmos w=6u   l=0.6u ng=2
+XMDPRB vcm   ph1e  vcm   vdd sg13_hv_pmos w=16u  l=0.5u ng=4
 
-* transfer to the summing node in ph2: five swtg in one gate, 150 ohm at
+* transfer to the summing node in ph2e: five swtg in one gate, 150 ohm at
 * ss_cold; one wide device rather than five copies, so each iteration of a
-* whole-circuit run evaluates six transistors instead of thirty
-XMNT   xin   ph2   sum   vss sg13_hv_nmos w=30u  l=0.6u ng=10
-XMPT   xin   ph2b  sum   vdd sg13_hv_pmos w=80u  l=0.5u ng=20
-XMDNTA xin   ph2b  xin   vss sg13_hv_nmos w=15u  l=0.6u ng=5
-XMDPTA xin   ph2   xin   vdd sg13_hv_pmos w=40u  l=0.5u ng=10
-XMDNTB sum   ph2b  sum   vss sg13_hv_nmos w=15u  l=0.6u ng=5
-XMDPTB sum   ph2   sum   vdd sg13_hv_pmos w=40u  l=0.5u ng=10
+* whole-circuit run evaluates six transistors instead of thirty. It opens at
+* the fall of ph2e, with the other summing-node switches of integrator 1, so
+* integrator 1's charge is fixed before integrator 2's v1n switch opens.
+XMNT   xin   ph2e  sum   vss sg13_hv_nmos w=30u  l=0.6u ng=10
+XMPT   xin   ph2eb sum   vdd sg13_hv_pmos w=80u  l=0.5u ng=20
+XMDNTA xin   ph2eb xin   vss sg13_hv_nmos w=15u  l=0.6u ng=5
+XMDPTA xin   ph2e  xin   vdd sg13_hv_pmos w=40u  l=0.5u ng=10
+XMDNTB sum   ph2eb sum   vss sg13_hv_nmos w=15u  l=0.6u ng=5
+XMDPTB sum   ph2e  sum   vdd sg13_hv_pmos w=40u  l=0.5u ng=10
 
 * wire load estimates
 CWX    xin   vss   50f

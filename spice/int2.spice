@@ -13,14 +13,19 @@ XCAP s2pa s2pb s2na s2nb ip v2n in v2p vss caps_int2
 * Both halves take v1n against vcm, so v1 is 2 (vcm - v1n) and the output
 * common mode of OTA1, which v1p carries alone, never enters the loop.
 
-* positive half, v1n sampled in ph2 and moved in ph1
-* The vcm switch opens at ph2e, ahead of the v1n switch, so the sample is
-* taken at a node of fixed voltage. The transfer ends at ph1e, as in the
-* negative half, where C_fb of integrator 1 takes v2.
-XSPA1 s2pa vcm ph2e ph2eb vdd vss swtg
-XSPA2 s2pa ip  ph1  ph1b  vdd vss swtg
-XSPB1 s2pb v1n ph2  ph2b  vdd vss swtg
-XSPB2 s2pb vcm ph1e ph1eb vdd vss swtg
+* positive half, v1n sampled in ph2l and moved in ph1
+* ph2le and ph2l fall in the non-overlap gap, after the summing node of
+* integrator 1 has let go of the sense-node voltage that it carried when
+* ph2e fell and before ph1 rises, so this half reads v1n within a few mV
+* of what the negative half reads in phi1. The vcm switch opens at ph2le,
+* ahead of the v1n switch, so the sample is taken at a node of fixed
+* voltage. The transfer ends at ph1e, as in the negative half, where C_fb of
+* integrator 1 takes v2.
+XPH ph2e ph2l ph2lb ph2le ph2leb vdd vss lateph
+XSPA1 s2pa vcm ph2le ph2leb vdd vss swtg
+XSPA2 s2pa ip  ph1   ph1b   vdd vss swtg
+XSPB1 s2pb v1n ph2l  ph2lb  vdd vss swtg
+XSPB2 s2pb vcm ph1e  ph1eb  vdd vss swtg
 
 * negative half, reset in ph2 and put between v1n and in in ph1
 * Integrator 1 holds v1n in ph1, so this half moves -C_s2 (v1n - vcm). Its

@@ -42,7 +42,7 @@ def test_table_at_the_bounds(tmp_path):
 
 def test_misses_on_either_side(tmp_path):
     write_runs(tmp_path, ("a", "b"), {("gain_db", "b"): 59.9, ("settle_ns", "a"): 200.5,
-                                      ("gap_ph1_ph2_ns", "a"): 4.9, ("gap_ph2_ph1_ns", "b"): 10.2})
+                                      ("gap_ph1_ph2_ns", "a"): 11.9, ("gap_ph2_ph1_ns", "b"): 22.1})
     text, missed = crossings.table(crossings.collect(tmp_path, ("a", "b")), ("a", "b"))
     assert sorted(missed) == [("clkgen", "gap_ph1_ph2_ns", "a"), ("clkgen", "gap_ph2_ph1_ns", "b"),
                               ("integrator", "settle_ns", "a"), ("ota_ac", "gain_db", "b")]

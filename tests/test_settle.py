@@ -39,7 +39,9 @@ def waveform(tau_down=20e-9, tau_up=20e-9, drift=DRIFT, targets=TARGETS, end=END
     time = 0.4e-9 * np.arange(count) + 0.1e-9 * np.sin(1.7 * np.arange(count))
     time[0] = 0.0
     ph2e = phase(time, -1.0, 2.6e-9) + sum(phase(time, rise, fall) for rise, fall in zip(RISES, FALLS))
-    ph2 = phase(time, -1.0, 4.6e-9) + sum(phase(time, rise, fall + 2e-9) for rise, fall in zip(RISES, FALLS))
+    # ph2 falls 4 ns after ph2e, more than the read-ahead, so a file that gives
+    # ph2 in place of ph2e is read after the kick
+    ph2 = phase(time, -1.0, 6.6e-9) + sum(phase(time, rise, fall + 4e-9) for rise, fall in zip(RISES, FALLS))
 
     wave = np.zeros_like(time)
     taus = [10e-9] * 4 + [tau_down, tau_up]

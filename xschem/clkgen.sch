@@ -44,14 +44,14 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=0.5e-6 l=155u model=rppd body=vss s
 C {lab_pin.sym} 1200 -30 0 1 {name=l17 lab=ck}
 C {lab_pin.sym} 1200 30 0 1 {name=l18 lab=r1}
 T {ph1 rises one RC after clk rises} 1280 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l19 lab=r1}
 C {lab_pin.sym} 1500 30 0 1 {name=l20 lab=vss}
-T {non-overlap 6.3 to 9.3 ns over corners} 1580 -20 0 0 0.2 0.2 {}
+T {non-overlap about 15 to 18 ns over corners: integrator 2 samples v1n in the gap} 1580 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5e-6 l=155u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l21 lab=ckb}
 C {lab_pin.sym} 0 230 0 1 {name=l22 lab=r2}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 1 {name=l23 lab=r2}
 C {lab_pin.sym} 300 230 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MND1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -25,14 +25,14 @@ Rexcp  excp_s  excp 50
 Vexcn  excn_s  0 1.5
 Rexcn  excn_s  excn 50
 
-Vph1   ph1_s   0 0
-Rph1   ph1_s   ph1 50
-Vph1b  ph1b_s  0 {vdd}
-Rph1b  ph1b_s  ph1b 50
-Vph2   ph2_s   0 {vdd}
-Rph2   ph2_s   ph2 50
-Vph2b  ph2b_s  0 0
-Rph2b  ph2b_s  ph2b 50
+Vph1e  ph1e_s  0 0
+Rph1e  ph1e_s  ph1e 50
+Vph1eb ph1eb_s 0 {vdd}
+Rph1eb ph1eb_s ph1eb 50
+Vph2e  ph2e_s  0 {vdd}
+Rph2e  ph2e_s  ph2e 50
+Vph2eb ph2eb_s 0 0
+Rph2eb ph2eb_s ph2eb 50
 
 Vsel0  sel0    0 {vdd * psel0}
 Vsel1  sel1    0 {vdd * psel1}
@@ -45,7 +45,7 @@ Rsum   sum_s   sum 10
 * ======================================================================
 * Device under test, sense pins open
 * ======================================================================
-XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 .control

@@ -1,7 +1,7 @@
 * clock phase falls with the phase loads of the modulator
 
 * ----------------------------------------------------------------------
-* clkgen.sp  falls of ph1 and ph2 after the clock rise
+* clkgen.sp  falls of ph1e and ph2e after the clock rise
 * ----------------------------------------------------------------------
 * Every cell that the phases drive in the modulator is placed as there,
 * with the loop broken at the DAC bit, so each phase sees its own gate and
@@ -9,6 +9,7 @@
 * in the second cycle.
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
+.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 * ======================================================================
@@ -61,10 +62,10 @@ Rcmpn  cmpn_s  cmpn 50
 * ======================================================================
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
-XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b vcms vcm
+XIN    sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb vcms vcm
 +      vdd vss inmux
 XI1    sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b
-+      ph1e ph1eb vdd vss int1
++      ph1e ph1eb ph2e ph2eb vdd vss int1
 XI2    v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb
 +      vdd vss int2
 XCMP   cmpp cmpn strobe bit bitb vdd vss comparator
@@ -88,9 +89,9 @@ CWQ    q       vss  20f
 
 .control
 set num_threads=1
-save ph1 ph2
+save ph1e ph2e
 tran 0.5n 1020n uic
 rusage all
-wrdata clkgen.txt v(ph1) v(ph2)
+wrdata clkgen.txt v(ph1e) v(ph2e)
 .endc
 .end

@@ -44,9 +44,9 @@ Rv2p   v2p_s   v2p 50
 Vv2n   v2n_s   0 {1.5 + v2_diff / 2}
 Rv2n   v2n_s   v2n 50
 
-Vexcp  excp_s  0 pulse({1.5 - exc_step / 2} {1.5 + exc_step / 2} 262n 2n 2n 498n 1u)
+Vexcp  excp_s  0 pulse({1.5 - exc_step / 2} {1.5 + exc_step / 2} 276n 2n 2n 498n 1u)
 Rexcp  excp_s  excp 50
-Vexcn  excn_s  0 pulse({1.5 + exc_step / 2} {1.5 - exc_step / 2} 262n 2n 2n 498n 1u)
+Vexcn  excn_s  0 pulse({1.5 + exc_step / 2} {1.5 - exc_step / 2} 276n 2n 2n 498n 1u)
 Rexcn  excn_s  excn 50
 
 * ======================================================================
@@ -63,7 +63,7 @@ Cpref  ref     vss  0.2p
 Rres   res     excp 636.6k
 Cpres  res     vss  0.2p
 
-XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 * ======================================================================
@@ -72,8 +72,9 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 XCLK   clk ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb strobe vdd vss clkgen
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
-+      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
++      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int1
 
+.include $ROOT/spice/lateph.spice
 .include $ROOT/benches/cs2_load.spice
 
 * ======================================================================

@@ -7,6 +7,7 @@
 * and both halves move their charge into C_I2 in the first phi1. v1 of
 * 1.7 Q_FS (2 (vcm - v1n) = 0.68 V) gives the step of 3.4 Q_FS that takes
 * v2 to the peak of the behavioural run, 1.36 V differential.
+.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 .param v1_diff = 0.68
@@ -43,7 +44,7 @@ XINT2  v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb
 * vcm in place of the summing node of integrator 1.
 Xcfb   vcm vcm fba fbb vcm vcm vss caps_int1
 Xsfa1  fba  vcm  ph1e ph1eb vdd vss swtg
-Xsfa2  fba  vcm  ph2  ph2b  vdd vss swtg
+Xsfa2  fba  vcm  ph2e ph2eb vdd vss swtg
 Xsfb1  fbb  v2p  ph1  ph1b  vdd vss swtg
 Xsfb2  fbb  v2n  ph2  ph2b  vdd vss swtg
 Cwfa   fba     vss  10f

@@ -13,6 +13,7 @@
 .options sparse
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
+.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 * ======================================================================
@@ -75,7 +76,7 @@ Cpref  ref     vss  0.2p
 Rres   res     excp 636.6k
 Cpres  res     vss  0.2p
 
-XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sum sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 * ======================================================================
@@ -83,7 +84,7 @@ XIN    sns ref res excp excn xin sum sel0 sel1 test ph1 ph1b ph2 ph2b
 * ======================================================================
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
-+      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
++      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int1
 XINT2  v1n v2p v2n vcm nbias pbias ncas pcas ph1 ph1b ph2 ph2b ph1e ph1eb
 +      ph2e ph2eb vdd vss int2
 

@@ -64,7 +64,7 @@ Cpref  ref     vss  0.2p
 Rres   res     excp 636.6k
 Cpres  res     vss  0.2p
 
-XIN    sns ref res excp excn xin sumi sel0 sel1 test ph1 ph1b ph2 ph2b
+XIN    sns ref res excp excn xin sumi sel0 sel1 test ph1e ph1eb ph2e ph2eb
 +      vcms vcm vdd vss inmux
 
 * transfer-switch current, and the test current into xin
@@ -76,8 +76,9 @@ Ixin   0       xin  0 ac 1
 * ======================================================================
 XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
-+      ph1 ph1b ph2 ph2b ph1e ph1eb vdd vss int1
++      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int1
 
+.include $ROOT/spice/lateph.spice
 .include $ROOT/benches/cs2_load.spice
 
 * DC paths

@@ -26,18 +26,29 @@ The figure shows the signal path of one conversion.
                                   C_test)   (OTA, C_I1)    (OTA, C_I2)                     │
                                      ▲          ▲ C_fb ◄───────┘                           │
                                      │          └────── C_dac ◄── dac ◄────────────────────┘
-   clk ─► clkgen (phases, early phases, strobe) bias (10 uA) ─► OTAs
+   clk ─► clkgen (phases, early phases, strobe) ─► lateph (late sample phases of int2)
+   bias (10 uA) ─► OTAs
    bs ─► lshift ─► iq_decimator (I, Q words, valid, exsync)
 ```
 
 Integrator 1 sums the branch, DAC and C_fb charges on one input of its
 OTA, whose other input sits on vcm, and closes its loop through v1n.
 Integrator 2 takes v1 as 2 (vcm - v1n): the positive half of C_s2
-samples v1n against vcm in phi2, and the negative half is put between
-v1n and integrator 2's input in phi1, where integrator 1 holds. v1p,
-which OTA1's switched-capacitor CMFB sets alone, closes only the
-common-mode loop, so OTA1's output common mode, with the noise and the
-kicks of the bias lines, stays out of the loop.
+samples v1n against vcm, and the negative half is put between v1n and
+integrator 2's input in phi1, where integrator 1 holds. v1p, which
+OTA1's switched-capacitor CMFB sets alone, closes only the common-mode
+loop, so OTA1's output common mode, with the noise and the kicks of the
+bias lines, stays out of the loop.
+
+The input stage's reset and transfer and integrator 1's summing-node
+switches end on the early phases ph1e and ph2e, so the branch window
+runs from the fall of ph1e to the fall of ph2e and integrator 1's charge
+is fixed before any switch on its output opens. The positive half of
+integrator 2 takes its sample on ph2le and ph2l, copies of ph2e whose
+falls the cell lateph delays into the non-overlap gap (ph2l about 1.5 ns
+after ph2le), which the clock generator makes about 15 ns to 18 ns long:
+the summing node has let go of the sense-node voltage there, and phi1's
+switches have not yet moved v1n.
 
 ## 2. Results
 

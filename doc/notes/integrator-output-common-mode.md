@@ -13,3 +13,17 @@ Two other ways were weighed. Feedback from v1p to OTA1's inverting input needs a
 In the CI run of 3b77f29 (arrays extracted, OTA on its schematic) the integrator bench settles in 103.0 to 131.9 ns, and `signoff/int1.toml` (OTA extracted) in 93.7 to 122.7 ns. The v1 noise, now the sum of the .noise of vcm - v1n in the phi2 and phi1 states, is 0.27, 0.30, 0.22 and 0.33 mV rms at tt, ss_hot, ss_cold and ff_hot, and the model's SNDR is 76.2, 76.3, 76.2 and 75.1 dB. The margins (68.6 degrees or more), start-up (12.5 us to 15.0 us), tracking, test-mode step and power (2.890 mW) rows hold.
 
 The new switching costs two things. First, the two halves of integrator 2 no longer see v1n at one instant: the positive half takes it at the fall of ph2e, while it still trails the branch charge that flows until ph2 falls, and the negative half takes it settled in phi1, 5 mV to 17 mV further on at full swing (ff_hot, dc = 1). The state-corrected words move with that difference: the fixed sensor at ff_hot and dc = 1 reads i = 0.7031 against 0.7133 with the same deck and its 0.1 ns first step on 6c4517a, 5.11 % of full scale below the design equation against the 5 % of its row, which is listed as open; the agreement with the model, which gives both halves one v1, reads 1.13 % to 1.67 %, and the test-mode step 2.57 % to 3.96 %, against 0.03 % to 1.05 % and 0.74 % to 3.94 % in the CI run of 259e7aa. Taking the negative half at the fall of ph2e as well needs its amplifier-side plate on v1n, whose parasitic raised integrator 2's transfer by 6 % in a trial, so it was not done. Second, with the new switching every whole-circuit run at ss_hot stopped on its first step (note "First step of the whole-circuit runs"), and the model's settling deck needed a node hint for v1n, without which its operating point fell back to a transient one at ss_cold. The noise deck's check that the density has fallen away at 1 GHz (f S(f) within 1 % of the variance) then stopped the block runs, because the phi1 density of v1n falls only as 1/f above 100 MHz; the check now asks for the density at 1 GHz to lie 20 dB below its peak in the band, which both phases meet in the CI run of 3b77f29 (25.3 dB to 28.0 dB in phi1, 40.3 dB to 41.9 dB in phi2), and the node noise above the bandwidth of C_s2 behind its switches does not reach the sample.
+
+## The fixed sensor at ff_hot after the mend
+
+The fixed_sensor row, which held at ff_hot before the mend (i = 0.71404, 3.55 % of full scale, `signoff sim` of 6c4517a), read 0.7031 (5.11 %) after it. A fit of the per-cycle rows of the fixed_sensor runs (samples.txt: bit, v2 and v1 at the end of phi1, in Q_FS) to v1[k+1] - v1[k] = a y[k-1] + b v2[k] + c v1[k] + x(k mod 4) and v2[k+1] - v2[k] = k2 v1[k+1] + l2 v2[k] + p(k mod 4), stepped again as a loop from the fitted terms, gives the circuit's state-corrected word to within 0.001 at ff_hot and dc = 1, and names the loss. Integrator 2 received a term at fs/4 of its own, p with an I part of -0.0045 Q_FS a cycle on 3b77f29, which costs the word 0.0017, and integrator 1 a growth of c = +0.37 % a cycle. Both came from the positive half reading v1n at the fall of ph2e: integrator 1's summing node was then still connected to xin and carried the sense-node voltage, integrator 2's v1n switch opened at the fall of ph2 while integrator 1's summing switches did, and the kick reached integrator 1's charge (9.4 mV plus 1.32 % of v1n - vcm between the ph2e fall and the end of phi1 at ff_hot; with ideal switches on the summing node the 1.27 % part stayed, with those switches on ph2e it fell to 0.08 %, integrator bench at ff_hot).
+
+Attempts, each a `signoff sim` run of fixed_sensor at ff_hot on the working tree (schematic, arrays extracted):
+1. Integrator 1's summing-node switches and the xin transfer on ph2e, the xin reset on ph1e, so the window stays ph1e fall to ph2e fall: i = 0.70034, 5.51 %. The fs/4 term of integrator 2 grew to -0.0088 (cost 0.0078), because the positive half now read v1n at the very instant the summing node was let go, with the sense-node voltage still on it.
+2. With 1, integrator 2 on late phases from an RC delay of about 45 ns after ph2e (sample, then its transfer): i = 0.70890 and 0.70883, 4.28 % and 4.29 %; the fs/4 term vanished (-0.0002), k2 = 0.9992 and the loop coefficient 1.996. The delay's slow ramp stopped the runs at ff_hot at its first crossings (3.54 us and 6.04 us) until step marks from 38 ns to 60 ns were added, and the run then took 233,002 Newton iterations against 153,926, so it does not fit CI.
+3. Without 1, the clock generator's non-overlap doubled (cap_cmim 13 um for 8 um) and the positive half sampling in the gap, about 11 ns after the fall of ph2: i = 0.70325, 5.09 %.
+4. 1 and 3 together: i = 0.70623, 4.66 % (0.70658, 4.62 % with the final delay cell), and ss_cold dc = 0 3.76 % against 3.57 %. The fs/4 term is -0.0023 and k2 = 1.0016: in the gap OTA1 still rings from the kicks of the ph2e and ph2 edges, and phi1's events move v1n by -4.4 mV and -0.36 % of v1n - vcm before the negative half reads it.
+
+Attempt 4 is the design now. Its delay cell (lateph) is an inverter, the clock generator's kit resistor on an 11 um cap_cmim, which ph2e empties when it rises, and four inverters; it costs 19 % more iterations in the fixed_sensor deck (187,392 at ss_cold) and 26 % in the tracking deck at tt (561,292 at dc = 0.25 with an earlier cut of the cell), of which an 8 us test run puts 14 % on the cell and the sample events in the gap and 1 % on the longer non-overlap. The step marks of the whole-circuit decks moved from 4 ns to 18 ns after each clock edge to 10 ns to 24 ns, where the clock generator's slower ramp and the new cell's ramp cross their thresholds, at no cost. A sample as late as attempt 2 reads v1n best, and stays the better design once a delay is found that the simulator runs without marks.
+
+Two bench changes follow from 1. The integrator bench and the model's settling deck stepped the excitation at 262 ns, just after phi2 rose; phi2 now rises 267 ns to 273 ns after the clock, so the step is at 276 ns. They read the final value 1 ns before the fall of ph2e, where ph2eb already opens integrator 1's summing switches; the read is now 3 ns ahead (at 1 ns the bench at ss_hot failed its fit window, and the model's int1 tau read 40 ns).
