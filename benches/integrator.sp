@@ -6,6 +6,7 @@
 .include build/netlist/swtg.spice
 .include build/netlist/dac.spice
 .include build/netlist/clkgen.spice
+.include build/netlist/lateph.spice
 .include build/netlist/caps_int1.spice
 .include build/netlist/caps_int2.spice
 .include build/netlist/cap_off.spice
@@ -13,7 +14,6 @@
 .include build/netlist/cap_test.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
-.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 * ======================================================================

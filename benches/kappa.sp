@@ -6,6 +6,7 @@
 .include build/netlist/swtg.spice
 .include build/netlist/dac.spice
 .include build/netlist/clkgen.spice
+.include build/netlist/lateph.spice
 .include build/netlist/caps_int1.spice
 .include build/netlist/caps_int2.spice
 .include build/netlist/cap_off.spice
@@ -72,7 +73,6 @@ Rsumh  sumh_s  sumh 10
 Vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 Rclk   clk_s   clk 50
 
-.include $ROOT/spice/lateph.spice
 .include $ROOT/benches/cs2_load.spice
 
 .include $ROOT/benches/int1_stage.spice

@@ -7,7 +7,6 @@
 .include $ROOT/benches/sensor_tracking.spice
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
-.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/elebpsd.spice
 .include $ROOT/benches/decimator.spice

@@ -9,7 +9,6 @@
 * in the second cycle.
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
-.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 * ======================================================================

@@ -74,7 +74,6 @@ XBIAS  ibias nbias pbias ncas pcas vdd vss bias
 XINT1  sum v1p v1n v2p v2n qb vrefp vrefn vcm nbias pbias ncas pcas
 +      ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss int1
 
-.include $ROOT/spice/lateph.spice
 .include $ROOT/benches/cs2_load.spice
 
 * ======================================================================

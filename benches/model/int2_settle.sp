@@ -7,7 +7,6 @@
 * and both halves move their charge into C_I2 in the first phi1. v1 of
 * 1.7 Q_FS (2 (vcm - v1n) = 0.68 V) gives the step of 3.4 Q_FS that takes
 * v2 to the peak of the behavioural run, 1.36 V differential.
-.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 .param v1_diff = 0.68

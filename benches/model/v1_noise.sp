@@ -13,7 +13,6 @@
 .options sparse
 .include $ROOT/spice/inmux.spice
 .include $ROOT/spice/int1.spice
-.include $ROOT/spice/lateph.spice
 .include $ROOT/spice/int2.spice
 
 * ======================================================================
