@@ -97,9 +97,8 @@ end
 destroy all
 
 * summing node, branch current and v1 just before each fall of phi2
-* They are read 1 ns before the early copy of phi2 falls, because the
-* opening C_s2 switch kicks the summing node after that; xin leaves it a few
-* nanoseconds later.
+* They are read 3 ns before the fall of ph2e, where xin and the summing
+* switches open: ph2eb begins to open them about 1 ns ahead of that fall.
 save sum vcm vxin#branch v1p v1n ph2e vdd
 tran 0.5n 6.02u
 let vhalf = v(vdd)[0] / 2
@@ -110,7 +109,7 @@ while k le 11
   let t_fall = -1
   meas tran t_fall when v(ph2e)=vhalf fall=$&k > /dev/null
   if t_fall gt 0
-    let t_at = t_fall - 1n
+    let t_at = t_fall - 3n
     meas tran vx_k find vx at=t_at > /dev/null
     meas tran i_k find i(vxin) at=t_at > /dev/null
     meas tran v1_k find v1d at=t_at > /dev/null

@@ -26,15 +26,19 @@ XDUT vdd vss vddd clk excp excn sns ref res vrefp vrefn vcm vcms ibias
 * decimator input load
 Cbs bs 0 20f
 
-.control
-set num_threads=1
-save vcm bs xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 * Below about 1 V of supply the signals are slow enough for 5 ns steps, and
 * a latch that regenerates inside one of them stops the run. The step marks
 * of the bench sensor hold the step to 2 ns over the first 3 us (supply up
-* to 0.89 V at 3.0 V and 1.07 V at 3.6 V); after them the 10 ns ceiling of
-* the other decks applies. Against a 2 ns ceiling for the whole run this
-* takes 18 % fewer iterations, with the same figure at all four corners.
+* to 0.89 V at 3.0 V and 1.07 V at 3.6 V), and the marks below to 8 us
+* (2.38 V at 3.0 V). At 1.27 V (ss_cold, 4.29 us) the clock generator's
+* delay ramp crossed its threshold about 40 ns after a clock edge, past the
+* bench sensor's marks, and a 6.3 ns step across it stopped the run. After
+* them the 10 ns ceiling of the other decks applies.
+Vmarku marku 0 pulse(0 1m 3u 2n 2n 2n 6n 834)
+Rmarku marku 0 1meg
+.control
+set num_threads=1
+save vcm bs xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 2n 60u 0 10n uic
 rusage all
 

@@ -58,10 +58,14 @@ only), and every other cell, the OTA among them, is simulated on its
 schematic with the wiring estimates of the levels above (section 5 says
 why the drawn OTA is not used there yet). That view is called "arrays
 extracted" below. The figures come from the CI run (`.ci/run`) on a clean
-clone of 3b77f29, in which every row ran at every corner it names, the
+clone of 3df5588, in which every row ran at every corner it names, the
 tracking deck at all 12 corner and dc points and in the eight mismatch
-samples, and `signoff run` ended in `SIGNOFF OPEN` with only the rows of
-`signoff/pending` open. The model's rows take their parameters from block
+samples. In that run the startup deck stopped at ss_cold on its supply
+ramp (note "Output common mode of OTA1 in v1"), so `signoff run` ended in
+`SIGNOFF FAIL` and stopped before the drawn cells' configurations; the
+startup figures come from `signoff sim` of the mended deck at the four
+corners on the final commit, and the tables below name their runs where
+they differ. The model's rows take their parameters from block
 runs of the same corner on the same view (document "Model"). The function
 row is not built for its five steps yet, and its figure comes from the
 single run of the same sequence, `make long` at tt on the schematic of
@@ -102,17 +106,17 @@ The next table gives the rows of the specification at each corner.
 | ota_gain, ota_ac.gain_db | at least 60 dB | 78.2 | 76.9 | 78.4 | 77.7 | schematic OTA |
 | ota_pm, ota_loop.pm_deg | at least 55 deg | 74.4 | 78.1 | 76.3 | 73.5 | arrays extracted |
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 68.8 | 70.0 | 69.2 | 68.6 | arrays extracted |
-| integrator_settling, integrator.settle_ns | at most 200 ns | 109.6 | 131.9 | 103.0 | 123.6 | arrays extracted |
-| startup, startup.settle_us | at most 50 us | 15.0 | 12.5 | 12.5 | 13.0 | arrays extracted |
-| i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 0.45 | 0.45 | 0.45 | 0.45 | arrays extracted |
-| i_tracking_mismatch, tracking.i_corr_err_pct_fs, 8 samples | at most 2.8 % FS | 0.288 to 0.835 | | | | arrays extracted |
-| testmode_step, testmode.step_err_pct | at most 10 % | 3.55 | 3.96 | 2.57 | 3.75 | arrays extracted |
-| power, power.total_mw | at most 3.3 mW | 2.890 | | | | arrays extracted |
+| integrator_settling, integrator.settle_ns | at most 200 ns | 109.0 | 130.2 | 102.5 | 123.0 | arrays extracted |
+| startup, startup.settle_us | at most 50 us | 15.0 | 12.5 | 19.0 | 13.0 | arrays extracted, signoff sim |
+| i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 2.68 | 2.68 | 2.68 | 2.68 | arrays extracted |
+| i_tracking_mismatch, tracking.i_corr_err_pct_fs, 8 samples | at most 2.8 % FS | 0.005 to 0.471 | | | | arrays extracted |
+| testmode_step, testmode.step_err_pct | at most 10 % | 2.49 | 3.63 | 2.42 | 2.08 | arrays extracted |
+| power, power.total_mw | at most 3.3 mW | 2.925 | | | | arrays extracted |
 | logic_reset, logic.reset_unknowns | 0 | 0 | | | | RTL in Icarus |
 | function_tt, function.err_max_pct_fs | at most 5 % FS | 4.46 | | | | schematic, `make long` on 5532df5 |
-| sndr, model.sndr_db | at least 70 dB | 76.2 | 76.3 | 76.2 | 75.1 | model, arrays extracted |
-| ratiometric, model.ratio_err_pct_fs | at most 0.5 % FS | 0.115 | 0.211 | 0.173 | 0.312 | model, arrays extracted |
-| model_agreement, agreement.agree_pct_fs | at most 2 % FS | 1.33 | 1.67 | 1.13 | 1.51 | model against arrays extracted |
+| sndr, model.sndr_db | at least 70 dB | 76.1 | 76.8 | 76.2 | 75.2 | model, arrays extracted |
+| ratiometric, model.ratio_err_pct_fs | at most 0.5 % FS | 0.126 | 0.217 | 0.180 | 0.301 | model, arrays extracted |
+| model_agreement, agreement.agree_pct_fs | at most 2 % FS | 0.79 | 0.86 | 0.57 | 0.78 | model against arrays extracted |
 
 The i_tracking figures, like the mismatch, test-mode and agreement
 figures, come from the tracking sensor, whose C_N and dC are the kit's
@@ -121,8 +125,8 @@ separate sensor moves with the chip's MIM corner instead, so the
 fixed_sensor figures below are read against the design equation at the
 corner's MIM scale, and only (u1 - u2)/u3 cancels that move.
 
-The mismatch samples print 0.431, 0.658, 0.461, 0.431, 0.835, 0.667,
-0.400 and 0.288 % of full scale in samples 1 to 8. The stretch row
+The mismatch samples print 0.030, 0.278, 0.128, 0.005, 0.471, 0.248,
+0.027 and 0.077 % of full scale in samples 1 to 8. The stretch row
 sndr_stretch (80 dB) reads the same SNDR and is missed at every corner.
 The model bench also prints the figures of the next table, which hold no
 row. The SNDR at dC full scale is about 11 dB below the row's -3 dBFS
@@ -131,10 +135,10 @@ below is an estimate from .noise and kT/C.
 
 | model figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model.sndr_dcfs_db, tone at dC full scale (-9.1 dBFS) | 69.2 | 68.6 | 69.5 | 66.3 |
-| model.noise_ff, in-band noise referred to dC full scale | 0.061 fF | 0.065 fF | 0.059 fF | 0.085 fF |
+| model.sndr_dcfs_db, tone at dC full scale (-9.1 dBFS) | 69.9 | 69.1 | 69.3 | 66.1 |
+| model.noise_ff, in-band noise referred to dC full scale | 0.056 fF | 0.062 fF | 0.060 fF | 0.088 fF |
 | model.square_law_pct_fs, per-position loss at dc = 1 | 0.082 | 0.076 | 0.052 | 0.272 |
-| model.g_to_i_pct, G_X 0.5 to 1.5 uS at 25 degrees | +2.53 | +2.21 | +2.32 | +2.81 |
+| model.g_to_i_pct, G_X 0.5 to 1.5 uS at 25 degrees | +2.41 | +2.01 | +2.20 | +2.66 |
 
 The in-band noise includes the noise of v1 that integrator 2 takes with
 each sample, 0.27, 0.30, 0.22 and 0.33 mV rms of v1_diff at tt, ss_hot,
@@ -143,33 +147,33 @@ ss_cold and ff_hot (block deck `v1_noise.sp`, an estimate).
 The ratio error is worst at ff_hot, where the chip's capacitors sit 10 %
 below the separate sensor's, the positions' C_xin differ most, and the
 sense-node loss becomes the square law of design review R27 (0.27 % of
-the 0.31 %). At ss_hot and ss_cold the worst point lies at the null of
+the 0.30 %). At ss_hot and ss_cold the worst point lies at the null of
 the corner's i (dc = 0.94) with OTA1 at its 70 dB floor.
 
 The agreement compares the state-corrected 64-cycle i of the tracking
-sensor at dc = 1: the model reads 0.3479, 0.3427, 0.3468 and 0.3473 at tt,
-ss_hot, ss_cold and ff_hot, the transistors 0.3385, 0.3311, 0.3389 and
-0.3368. The model gives both halves of integrator 2 one v1, while on
-transistors the positive half takes v1n at the fall of ph2e, before it
-has caught up with the branch charge, and the negative half takes it
-settled in phi1, which lowers the transistor words (note "Output common
-mode of OTA1 in v1"). The model's fixed-sensor i is compared with the fixed_sensor bench
+sensor at dc = 1: the model reads 0.3476, 0.3425, 0.3467 and 0.3471 at tt,
+ss_hot, ss_cold and ff_hot, the transistors 0.3420, 0.3365, 0.3428 and
+0.3416. The model gives both halves of integrator 2 one v1; on
+transistors the positive half takes v1n in the non-overlap gap and the
+negative half in phi1, whose switches still move v1n by a few mV (note
+"Output common mode of OTA1 in v1"). The model's fixed-sensor i is compared with the fixed_sensor bench
 of the same CI run in the next table, because the agreement's tracking
 sensor follows the MIM corner and cannot show the per-position loss
 (design review R35).
 
 | corner, dc | fixed_sensor bench i | model i | difference |
 |---|---|---|---|
-| ss_cold, 0 | -0.5796 | -0.5775 | 0.29 % FS |
-| ss_cold, 1 | +0.0341 | +0.0405 | 0.91 % FS |
-| ff_hot, 0 | -0.0392 | -0.0331 | 0.87 % FS |
-| ff_hot, 1 | +0.7031 | +0.7151 | 1.70 % FS |
+| ss_cold, 0 | -0.5782 | -0.5784 | 0.02 % FS |
+| ss_cold, 1 | +0.0372 | +0.0400 | 0.41 % FS |
+| ff_hot, 0 | -0.0362 | -0.0337 | 0.35 % FS |
+| ff_hot, 1 | +0.7066 | +0.7152 | 1.24 % FS |
 
 The model places the excitation phase at which G_X goes to q alone at
-22.63 degrees at tt, while G steps on the transistors of 2f13652 give
-24.04 degrees (note "Excitation phase at which G goes to q alone"), so
-its leak of G into i at the benches' 25 degrees is about twice the
-transistors' (+2.53 % against +1.20 % of full scale for a 1 uS step). The agreement point
+22.73 degrees at tt (parameters of the CI run of 3df5588), while G steps
+on the transistors of 2f13652 give 24.04 degrees (note "Excitation phase
+at which G goes to q alone"; not run again on this design), so its leak
+of G into i at the benches' 25 degrees is about twice the transistors'
+(+2.41 % against +1.20 % of full scale for a 1 uS step). The agreement point
 carries 0.5 uS, where the difference is about 0.6 % of full scale. This
 is listed as model_phase in `signoff/pending`.
 
@@ -177,15 +181,18 @@ The next table gives the rows of the project's own configuration, which
 hold the input-range and sense-node budgets of the design, from the same
 CI run (arrays extracted). The fixed_sensor row reads a separate sensor of
 plain capacitors, whose raw I follows the chip's MIM corner, against the
-design equation at that corner's MIM scale; it misses at ff_hot and
-dc = 1 and is listed as open. The c_xin_spread row holds at tt, and the
-other corners' figures are those that the same inmux runs print.
+design equation at that corner's MIM scale. The c_xin_spread row holds at
+tt, and the other corners' figures are those that the same inmux runs
+print. The sense_node_loss figures come from `signoff sim` of the kappa
+bench on the final commit, which reads 3 ns ahead of the fall of ph2e: the
+CI run's bench read 1 ns ahead, inside the opening of the summing switches
+at the slow corners (note "Sample instant of the sense-node loss").
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| fixed_sensor, fixed_sensor.i_err_pct_fs (dc 0 and 1) | at most 5 % FS | | | 3.57 | 5.11 |
+| fixed_sensor, fixed_sensor.i_err_pct_fs (dc 0 and 1) | at most 5 % FS | | | 3.76 | 4.62 |
 | c_xin_spread, inmux.c_xin_spread_pf | at most 0.1 pF at tt | 0.079 | 0.074 | 0.072 | 0.106 |
-| sense_node_loss, kappa.w_kappa_pct | at most 1.5 % | 1.96 | 2.58 | 1.84 | 2.27 |
+| sense_node_loss, kappa.w_kappa_pct | at most 1.5 % | 1.96 | 2.56 | 1.82 | 2.27 |
 | u3_isolation, inmux.u3_change_pct_fs | at most 0.05 % FS | 0.0078 | 0.0086 | 0.0086 | 0.0071 |
 
 The last table of this section gives the drawn cells. Each is signed off alone by its own
@@ -196,8 +203,10 @@ OTA, both arrays and the test capacitor drawn and extracted, because the
 specification names the settling row extracted and the sign-off
 configuration keeps the OTA on its schematic. The planted layout faults
 of the OTA (cascode gates on nbias) and of caps_int1 (the centre C_fb
-unit wired as C_I1) are caught by their rows. The figures come from the
-same CI run.
+unit wired as C_I1) are caught by their rows. The figures of the arrays
+and cap_test come from the CI run of 3df5588, those of the OTA from the
+CI run of 3b77f29 (the cell is unchanged since), and the settling row
+from `signoff sim signoff/int1.toml` on the final commit.
 
 | cell | size | row, limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -206,27 +215,27 @@ same CI run.
 | caps_int1 | | dac_ratio, C_dac/C_I1 against 0.2 within 0.05 % | -0.00022 | -0.00027 | -0.00013 | -0.00044 |
 | caps_int2 | 103.8 um x 115.1 um | s2_ratio, C_s2/C_I2 against 2 within 0.05 %, worse side | +0.00073 | -0.00066 | +0.00083 | +0.00090 |
 | cap_test | 31.1 um x 10.3 um | charge_step, 0.110 pF to 0.140 pF | 0.1264 | 0.1388 | 0.1387 | 0.1140 |
-| ota, arrays, cap_test | | integrator_settling_drawn, at most 200 ns | 101.1 | 122.7 | 93.7 | 118.6 |
+| ota, arrays, cap_test | | integrator_settling_drawn, at most 200 ns | 100.8 | 122.9 | 93.7 | 119.7 |
 
 The ratio errors are in percent. The plots `doc/ota_layout.png` and
 `doc/caps_layout.png` show the drawn cells.
 
 The tracking figure is the raw N = 8 word of the decimator, which moves
 in steps of 2.2 % of full scale (one bit moves I by 2, and i = I/128 by
-0.0156): at dc = 0.25 and 0.75 the design value lies 0.2 of a step from
-a word, which reads 0.45 %, and at dc = 0.5 the word is exact. The
-mismatch row reads the state-corrected 64-cycle word, which carries no
-quantisation, so its samples differ. The test-mode step is worst at
-ss_hot, where the OTA has its lowest g_m, and the shortfall is the gain
-of the charge transfer. The fixed sensor reads i low in magnitude at both
-corners, by 3.6 % at ss_cold and dc = 0 and by 5.1 % at ff_hot and dc = 1
-(i = 0.703 against 0.739, the largest input of the design). The
-sense-node loss accounts for about 1.31 w kappa of it (2.4 % and 3.0 %),
-and at ff_hot the early sample of v1n by integrator 2's positive half
-lowers the state-corrected word by about 1.5 % of full scale more (note
-"Output common mode of OTA1 in v1"). The
-sense-node loss misses its budget at every corner; the note "Sense-node
-loss" gives the three attempts.
+0.0156): at dc = 0.75 the design value lies 0.2 of a step from the word,
+which reads 0.45 %, at dc = 0.5 the word is exact except at ff_hot (one
+step off), and at dc = 0.25 the word lies one step and 0.2 from the
+design value at every corner, 2.68 %; the state-corrected word of the
+same runs is within 1.51 % to 1.97 % there. The mismatch row reads the
+state-corrected 64-cycle word, which carries no quantisation, so its
+samples differ. The test-mode step is worst at ss_hot, where the OTA has
+its lowest g_m, and the shortfall is the gain of the charge transfer.
+The fixed sensor reads i low in magnitude at both corners, by 3.8 % at
+ss_cold and dc = 0 and by 4.6 % at ff_hot and dc = 1 (i = 0.7066 against
+0.7389, the largest input of the design). The sense-node loss accounts
+for about 1.31 w kappa of it (2.4 % and 3.0 %). The sense-node loss
+misses its budget at every corner; the note "Sense-node loss" gives the
+three attempts.
 
 The integrator bench loads integrator 1 with integrator 2 on the same
 bias lines, stretches phi2 of its two measured cycles (v1 down, then up
@@ -340,44 +349,42 @@ before the bench's step marks, which keep the runs alive at ss_cold, added
 6 %. The note "CPU time of the whole modulator" records each attempt. With
 the goal missed, the function run stays outside CI.
 
-The CI run (`.ci/run`) on a clean clone of 3b77f29, with an empty HOME on
-this host (8 cores), took 2304 s of wall time, of which the modulator's
-sign-off took 2048 s for its rows and 39 s for its two planted faults,
-`signoff/int1.toml` 137 s for its row, and the test command, the build
-and the other cell configurations the rest. This host took about 1.5 ms to 1.6 ms
-a Newton iteration with eight runs side by side, against the 3.8 ms that
-the allowances assume for the slower hosts. At 3.8 ms the same runs, 10.0
-million iterations, would take about 635 CPU minutes, or about 79 minutes
-on 8 cores before the other block decks and the faults, within the 100
-minutes that CI may take. No work in it is duplicated: each row runs one
-word at each of its corner and dc points, as the limits name them, and
-each word starts after twice the slowest start of its deck. The 12
-raw-word tracking runs take 52 % of the iterations.
+The CI run (`.ci/run`) on a clean clone of 3df5588, with an empty HOME on
+this host (8 cores), took 56 minutes of wall time while other runs shared
+the host, so its CPU times are not given here; it stopped after the
+modulator's configuration, whose startup run at ss_cold failed (section 2),
+so the drawn cells' configurations of `signoff/int1.toml` and
+`signoff/ota.toml` did not run in it. The sign-off counts Newton
+iterations: the modulator's runs took 12.2 million, against 10.0 million
+in the CI run of 3b77f29, because integrator 2's late sample phases add
+events to every cycle (note "Output common mode of OTA1 in v1"). With the
+startup runs counted as `signoff sim` gave them with their ramp marks,
+12.5 million, and at the 3.8 ms that the allowances assume for the slower
+hosts, that is about 99 minutes on 8 cores before the test command, the
+build and the drawn cells, which takes the CI run to the 100 minutes that
+it may take; the cost is listed as ci_time in `signoff/pending`. No work in it is duplicated: each row runs one word at each
+of its corner and dc points, as the limits name them, and each word starts
+after twice the slowest start of its deck. The 12 raw-word tracking runs
+take 52 % of the iterations.
 
-The table gives the Newton iterations and the CPU time of each run of the
-same CI run, eight runs side by side, with the CPU seconds per simulated
-microsecond and the allowance that `signoff/elebpsd.toml` gives the bench
-(iterations x 3.8 ms x 1.25 at the slowest corner). The CPU time is
-ngspice's own count of the analysis, for the model and agreement benches
-summed over their block runs and the tracking run; the decks that print
-no count have the times of their run folders (one thread each). The
-figures were read from the run logs of the CI run.
+The table gives the Newton iterations of each run of the same CI run and
+the allowance that `signoff/elebpsd.toml` gives the bench (iterations x
+3.8 ms x 1.25 at the slowest corner; for startup the `signoff sim` runs of
+the deck with its ramp marks, 228,104 to 237,587). The figures were read
+from the run logs.
 
-| bench | runs | simulated | iterations | CPU per run | CPU per simulated us | allowance |
-|---|---|---|---|---|---|---|
-| tracking, N = 8 word | 12 | 146.2 us | 414,084 to 448,287 | 647 s to 734 s | 4.4 s to 5.0 s | 36 min |
-| tracking, 64-cycle word (mismatch) | 8 | 49.7 us | 159,857 to 161,864 | 237 s to 247 s | 4.8 s to 5.0 s | 36 min |
-| testmode | 4 | 79.2 us | 230,391 to 248,261 | 344 s to 377 s | 4.3 s to 4.8 s | 20 min |
-| startup | 4 | 60 us | 167,661 to 179,621 | 251 s to 266 s | 4.2 s to 4.4 s | 15 min |
-| fixed_sensor | 4 | 49.2 us | 153,839 to 156,003 | 237 s to 251 s | 4.8 s to 5.1 s | 13 min |
-| power | 1 | 22 us | 76,963 | 116 s | 5.3 s | 7 min |
-| agreement, block runs and tracking at dc = 1 | 4 | blocks and 49.7 us | 46,564 to 49,371 and 150,634 to 160,762 | 26 s to 31 s and 233 s to 251 s | | 17 min |
-| model, block runs and the model | 4 | blocks | 46,564 to 49,371 | 25 s to 31 s | | 5 min |
-| integrator | 4 | 7.52 us | 38,459 to 39,179 | 43 s to 47 s | 5.7 s to 6.3 s | none set (30 min) |
-| inmux | 4 | 6 x 4 us | not printed | 99 s to 106 s (run folder) | 4.1 s to 4.4 s | none set |
-| kappa | 4 | 6.02 us | not printed | 56 s to 63 s (run folder) | 9 s to 10 s | none set |
-| ota_loop, ota_ac | 4 each | AC only | not printed | 1 s to 22 s (run folder) | | none set |
-| function_long (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
+| bench | runs | simulated | iterations | allowance |
+|---|---|---|---|---|
+| tracking, N = 8 word | 12 | 146.2 us | 520,640 to 547,266 | 44 min |
+| tracking, 64-cycle word (mismatch) | 8 | 49.7 us | 194,959 to 198,527 | 44 min |
+| testmode | 4 | 79.2 us | 288,935 to 302,229 | 24 min |
+| startup | 3 of 4 | 60 us | 209,975 to 218,980 | 19 min |
+| fixed_sensor | 4 | 49.2 us | 186,293 to 187,392 | 15 min |
+| power | 1 | 22 us | 92,651 | 8 min |
+| agreement, block runs and tracking at dc = 1 | 4 | blocks and 49.7 us | 49,111 to 50,724 and 187,437 to 195,958 | 20 min |
+| model, block runs and the model | 4 | blocks | 49,111 to 50,724 | 5 min |
+| integrator | 4 | 7.52 us | 40,310 to 41,796 | none set (30 min) |
+| function_long (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | outside CI |
 
 ## 5. Open items
 

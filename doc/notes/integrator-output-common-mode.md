@@ -27,3 +27,5 @@ Attempts, each a `signoff sim` run of fixed_sensor at ff_hot on the working tree
 Attempt 4 is the design now. Its delay cell (lateph) is an inverter, the clock generator's kit resistor on an 11 um cap_cmim, which ph2e empties when it rises, and four inverters; it costs 19 % more iterations in the fixed_sensor deck (187,392 at ss_cold) and 26 % in the tracking deck at tt (561,292 at dc = 0.25 with an earlier cut of the cell), of which an 8 us test run puts 14 % on the cell and the sample events in the gap and 1 % on the longer non-overlap. The step marks of the whole-circuit decks moved from 4 ns to 18 ns after each clock edge to 10 ns to 24 ns, where the clock generator's slower ramp and the new cell's ramp cross their thresholds, at no cost. A sample as late as attempt 2 reads v1n best, and stays the better design once a delay is found that the simulator runs without marks.
 
 Two bench changes follow from 1. The integrator bench and the model's settling deck stepped the excitation at 262 ns, just after phi2 rose; phi2 now rises 267 ns to 273 ns after the clock, so the step is at 276 ns. They read the final value 1 ns before the fall of ph2e, where ph2eb already opens integrator 1's summing switches; the read is now 3 ns ahead (at 1 ns the bench at ss_hot failed its fit window, and the model's int1 tau read 40 ns).
+
+The CI run of 3df5588 then stopped the startup deck at ss_cold at 4.29 us, on its supply ramp: at 1.27 V the clock generator's larger RC crossed its inverter's threshold about 40 ns after a clock edge, past the bench sensor's marks, and a 6.3 ns step across it failed. The startup deck now holds the step to 2 ns up to 8 us (2.38 V at 3.0 V) with marks of its own, and runs at all four corners (15.0, 12.5, 19.0 and 13.0 us; 228,104 to 237,587 iterations, signoff sim). Every other row of that run held: fixed_sensor 3.76 % (ss_cold, dc = 0) and 4.62 % (ff_hot, dc = 1), model agreement 0.57 % to 0.86 %, test-mode step 2.08 % to 3.63 %, SNDR 75.2 dB to 76.8 dB, ratiometric 0.126 % to 0.301 %, integrator settling 102.5 ns to 130.2 ns, margins 73.5 and 68.6 degrees at ff_hot, power 2.925 mW.

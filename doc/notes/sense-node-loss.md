@@ -1,6 +1,6 @@
 # Sense-node loss
 
-The kappa bench drives position 1 at full-scale dC into integrator 1 with its OTA, reads the summing node and the branch current 1 ns before each early fall of phi2 over eight cycles, fits the summing-node voltage to an offset, the branch current and v1 (the last term is the OTA's finite gain, which the model carries apart), and takes kappa as C_xin times the current term. The sense-node budget asks for w kappa of at most 1.5 % at every corner. The first cut misses it at every corner.
+The kappa bench drives position 1 at full-scale dC into integrator 1 with its OTA, reads the summing node and the branch current just before each early fall of phi2 over eight cycles (1 ns ahead in the runs below, 3 ns ahead since the input stage moved to the early phases, note "Sample instant of the sense-node loss"), fits the summing-node voltage to an offset, the branch current and v1 (the last term is the OTA's finite gain, which the model carries apart), and takes kappa as C_xin times the current term. The sense-node budget asks for w kappa of at most 1.5 % at every corner. The first cut misses it at every corner.
 
 The table gives w kappa of the first cut, from `signoff sim signoff/elebpsd.toml kappa` on c1cb55a, with the arrays extracted and the OTA, input stage, clock and bias on their schematics.
 
