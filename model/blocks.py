@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import cpu, wrdata
+from meas import cpu, settle, wrdata
 from model.equations import settling_error
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -33,7 +33,6 @@ LOBE_FLOOR    = 10.0                # lobes below a decade above band[1] are not
 MIN_TAIL      = 5e-9
 END_STRETCH   = 2e-9                # for the slope at the sample instant
 GRID          = 0.1e-9
-READ_AHEAD    = 3e-9                # s, before the fall of an early phase
 PERIOD        = 500e-9
 CLKGEN_CYCLE  = 1                   # the first cycle of the clkgen run carries its start
 
@@ -595,14 +594,14 @@ def phase_falls(time, ph1, ph2, half, cycle=0):
 def transfer(time, wave, phase, early, half, after=0.0):
     """Settling of an integrator in one transfer phase, with the window it has.
 
-    The final value is read READ_AHEAD before the early copy of the phase
+    The final value is read settle.READ_AHEAD before the early copy of the phase
     falls, ahead of its complement's rise, which already begins to open the
     switches that the early phase drives. An unsettled response is matched
     over the model's window, rise to fall of the phase.
     """
     rise = crossing(time, phase, half, "rise", after=after)
     fall = crossing(time, phase, half, "fall", after=rise)
-    sample = crossing(time, early, half, "fall", after=rise) - READ_AHEAD
+    sample = crossing(time, early, half, "fall", after=rise) - settle.READ_AHEAD
     result = settling(time, wave, rise, sample, window=fall - rise)
     result["window_s"] = fall - rise
     return result
