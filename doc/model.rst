@@ -220,7 +220,7 @@ extracted caps_int1. z_vcm is 14.4 - j22.7 ohm, the bench's 50 ohm with
 
 The agreement row and the fixed-sensor comparison are given in the README,
 section 2. Both hold within 1.24 % of full scale at every corner (CI run
-of 3df5588). The model gives both halves of integrator 2 one v1, while on
+of 0a3ee48). The model gives both halves of integrator 2 one v1, while on
 transistors the positive half takes v1n in the non-overlap gap and the
 negative half in phi1, whose switches still move v1n by a few mV; that
 difference is not a model term yet (note "Output common mode of OTA1 in

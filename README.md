@@ -58,14 +58,10 @@ only), and every other cell, the OTA among them, is simulated on its
 schematic with the wiring estimates of the levels above (section 5 says
 why the drawn OTA is not used there yet). That view is called "arrays
 extracted" below. The figures come from the CI run (`.ci/run`) on a clean
-clone of 3df5588, in which every row ran at every corner it names, the
+clone of 0a3ee48, in which every row ran at every corner it names, the
 tracking deck at all 12 corner and dc points and in the eight mismatch
-samples. In that run the startup deck stopped at ss_cold on its supply
-ramp (note "Output common mode of OTA1 in v1"), so `signoff run` ended in
-`SIGNOFF FAIL` and stopped before the drawn cells' configurations; the
-startup figures come from `signoff sim` of the mended deck at the four
-corners on the final commit, and the tables below name their runs where
-they differ. The model's rows take their parameters from block
+samples, and `signoff run` ended in `SIGNOFF OPEN` with only the rows of
+`signoff/pending` open. The model's rows take their parameters from block
 runs of the same corner on the same view (document "Model"). The function
 row is not built for its five steps yet, and its figure comes from the
 single run of the same sequence, `make long` at tt on the schematic of
@@ -107,7 +103,7 @@ The next table gives the rows of the specification at each corner.
 | ota_pm, ota_loop.pm_deg | at least 55 deg | 74.4 | 78.1 | 76.3 | 73.5 | arrays extracted |
 | cmfb_pm, ota_loop.cm_pm_deg | at least 55 deg | 68.8 | 70.0 | 69.2 | 68.6 | arrays extracted |
 | integrator_settling, integrator.settle_ns | at most 200 ns | 109.0 | 130.2 | 102.5 | 123.0 | arrays extracted |
-| startup, startup.settle_us | at most 50 us | 15.0 | 12.5 | 19.0 | 13.0 | arrays extracted, signoff sim |
+| startup, startup.settle_us | at most 50 us | 15.0 | 12.5 | 19.0 | 13.0 | arrays extracted |
 | i_tracking, tracking.i_err_pct_fs | at most 5 % FS | 2.68 | 2.68 | 2.68 | 2.68 | arrays extracted |
 | i_tracking_mismatch, tracking.i_corr_err_pct_fs, 8 samples | at most 2.8 % FS | 0.005 to 0.471 | | | | arrays extracted |
 | testmode_step, testmode.step_err_pct | at most 10 % | 2.49 | 3.63 | 2.42 | 2.08 | arrays extracted |
@@ -169,7 +165,7 @@ sensor follows the MIM corner and cannot show the per-position loss
 | ff_hot, 1 | +0.7066 | +0.7152 | 1.24 % FS |
 
 The model places the excitation phase at which G_X goes to q alone at
-22.73 degrees at tt (parameters of the CI run of 3df5588), while G steps
+22.73 degrees at tt (parameters of the CI run of 0a3ee48), while G steps
 on the transistors of 2f13652 give 24.04 degrees (note "Excitation phase
 at which G goes to q alone"; not run again on this design), so its leak
 of G into i at the benches' 25 degrees is about twice the transistors'
@@ -183,10 +179,9 @@ CI run (arrays extracted). The fixed_sensor row reads a separate sensor of
 plain capacitors, whose raw I follows the chip's MIM corner, against the
 design equation at that corner's MIM scale. The c_xin_spread row holds at
 tt, and the other corners' figures are those that the same inmux runs
-print. The sense_node_loss figures come from `signoff sim` of the kappa
-bench on the final commit, which reads 3 ns ahead of the fall of ph2e: the
-CI run's bench read 1 ns ahead, inside the opening of the summing switches
-at the slow corners (note "Sample instant of the sense-node loss").
+print. The kappa bench reads 3 ns ahead of the fall of ph2e, ahead of
+the opening of the summing switches (note "Sample instant of the
+sense-node loss").
 
 | row, figure | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -203,10 +198,8 @@ OTA, both arrays and the test capacitor drawn and extracted, because the
 specification names the settling row extracted and the sign-off
 configuration keeps the OTA on its schematic. The planted layout faults
 of the OTA (cascode gates on nbias) and of caps_int1 (the centre C_fb
-unit wired as C_I1) are caught by their rows. The figures of the arrays
-and cap_test come from the CI run of 3df5588, those of the OTA from the
-CI run of 3b77f29 (the cell is unchanged since), and the settling row
-from `signoff sim signoff/int1.toml` on the final commit.
+unit wired as C_I1) are caught by their rows. The figures come from the
+same CI run.
 
 | cell | size | row, limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -349,42 +342,44 @@ before the bench's step marks, which keep the runs alive at ss_cold, added
 6 %. The note "CPU time of the whole modulator" records each attempt. With
 the goal missed, the function run stays outside CI.
 
-The CI run (`.ci/run`) on a clean clone of 3df5588, with an empty HOME on
-this host (8 cores), took 56 minutes of wall time while other runs shared
-the host, so its CPU times are not given here; it stopped after the
-modulator's configuration, whose startup run at ss_cold failed (section 2),
-so the drawn cells' configurations of `signoff/int1.toml` and
-`signoff/ota.toml` did not run in it. The sign-off counts Newton
-iterations: the modulator's runs took 12.2 million, against 10.0 million
-in the CI run of 3b77f29, because integrator 2's late sample phases add
-events to every cycle (note "Output common mode of OTA1 in v1"). With the
-startup runs counted as `signoff sim` gave them with their ramp marks,
-12.5 million, and at the 3.8 ms that the allowances assume for the slower
-hosts, that is about 99 minutes on 8 cores before the test command, the
-build and the drawn cells, which takes the CI run to the 100 minutes that
-it may take; the cost is listed as ci_time in `signoff/pending`. No work in it is duplicated: each row runs one word at each
-of its corner and dc points, as the limits name them, and each word starts
-after twice the slowest start of its deck. The 12 raw-word tracking runs
-take 52 % of the iterations.
+The CI run (`.ci/run`) on a clean clone of 0a3ee48, with an empty HOME on
+this host (8 cores), took 3321 s of wall time, of which the modulator's
+sign-off took 3051 s for its rows and 47 s for its two planted faults,
+`signoff/int1.toml` 140 s for its row, and the test command, the build
+and the other cell configurations the rest. The modulator's runs took
+12.5 million Newton iterations, against 10.0 million in the CI run of
+3b77f29, because integrator 2's late sample phases add events to every
+cycle (note "Output common mode of OTA1 in v1"). This host took about
+1.8 ms to 2.1 ms an iteration with eight runs side by side. At the 3.8 ms
+that the allowances assume for the slower hosts the same runs would take
+about 99 minutes on 8 cores before the test command, the build and the
+drawn cells, which takes the CI run to the 100 minutes that it may take;
+the cost is listed as ci_time in `signoff/pending`. No work in it is
+duplicated: each row runs one word at each of its corner and dc points,
+as the limits name them, and each word starts after twice the slowest
+start of its deck. The 12 raw-word tracking runs take 51 % of the
+iterations.
 
-The table gives the Newton iterations of each run of the same CI run and
-the allowance that `signoff/elebpsd.toml` gives the bench (iterations x
-3.8 ms x 1.25 at the slowest corner; for startup the `signoff sim` runs of
-the deck with its ramp marks, 228,104 to 237,587). The figures were read
-from the run logs.
+The table gives the Newton iterations and the CPU time of each run of the
+same CI run, eight runs side by side, with the CPU seconds per simulated
+microsecond and the allowance that `signoff/elebpsd.toml` gives the bench
+(iterations x 3.8 ms x 1.25 at the slowest corner). The CPU time is
+ngspice's own count of the analysis, for the model and agreement benches
+summed over their block runs and the tracking run. The figures were read
+from the run logs of the CI run.
 
-| bench | runs | simulated | iterations | allowance |
-|---|---|---|---|---|
-| tracking, N = 8 word | 12 | 146.2 us | 520,640 to 547,266 | 44 min |
-| tracking, 64-cycle word (mismatch) | 8 | 49.7 us | 194,959 to 198,527 | 44 min |
-| testmode | 4 | 79.2 us | 288,935 to 302,229 | 24 min |
-| startup | 3 of 4 | 60 us | 209,975 to 218,980 | 19 min |
-| fixed_sensor | 4 | 49.2 us | 186,293 to 187,392 | 15 min |
-| power | 1 | 22 us | 92,651 | 8 min |
-| agreement, block runs and tracking at dc = 1 | 4 | blocks and 49.7 us | 49,111 to 50,724 and 187,437 to 195,958 | 20 min |
-| model, block runs and the model | 4 | blocks | 49,111 to 50,724 | 5 min |
-| integrator | 4 | 7.52 us | 40,310 to 41,796 | none set (30 min) |
-| function_long (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | outside CI |
+| bench | runs | simulated | iterations | CPU per run | CPU per simulated us | allowance |
+|---|---|---|---|---|---|---|
+| tracking, N = 8 word | 12 | 146.2 us | 520,640 to 547,266 | 976 s to 1081 s | 6.7 s to 7.4 s | 44 min |
+| tracking, 64-cycle word (mismatch) | 8 | 49.7 us | 194,959 to 198,527 | 367 s to 402 s | 7.4 s to 8.1 s | 44 min |
+| testmode | 4 | 79.2 us | 288,935 to 302,229 | 561 s to 583 s | 7.1 s to 7.4 s | 24 min |
+| startup | 4 | 60 us | 228,104 to 237,587 | 429 s to 442 s | 7.1 s to 7.4 s | 19 min |
+| fixed_sensor | 4 | 49.2 us | 186,293 to 187,392 | 332 s to 350 s | 6.8 s to 7.1 s | 15 min |
+| power | 1 | 22 us | 92,651 | 178 s | 8.1 s | 8 min |
+| agreement, block runs and tracking at dc = 1 | 4 | blocks and 49.7 us | 49,111 to 50,724 and 187,437 to 195,958 | 29 s to 31 s and 322 s to 356 s | | 20 min |
+| model, block runs and the model | 4 | blocks | 49,111 to 50,724 | 30 s to 34 s | | 5 min |
+| integrator | 4 | 7.52 us | 40,310 to 41,796 | 59 s to 68 s | 7.9 s to 9.0 s | none set (30 min) |
+| function_long (`make long`, tt, 5532df5, one run alone) | 1 | 657.2 us | 1,932,459 | 3131 s | 4.8 s | outside CI |
 
 ## 5. Open items
 
